@@ -1,0 +1,24 @@
+Wacten follower transfer with its hold load
+
+VDDA vdda 0 {vdd}
+IBIAS 0 ibias 10u
+VHI hi 0 {vdd}
+XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc vg hi 0 hi 0 wk_bias
+
+* follower from the rectifier's source impedance, tracking into the hold node and a latch input
+VIN src 0 1.8
+RS src inp 10k
+XOTA vdda 0 inp out out vbn vbp vcn vcp hi 0 wk_ota
+XHOLD vdda 0 out held hi 0 wk_hold
+XLATCH 0 held 0 0 sg13_hv_nmos w=16u l=0.5u
+
+.control
+save v(inp) v(held)
+dc vin 1.2 2.4 2m
+set wr_singlescale
+set wr_vecnames
+wrdata follower.dat v(inp) v(held)
+meas dc out_lo find v(held) at=1.3
+meas dc out_hi find v(held) at=2.3
+.endc
+.end

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
+reviewed a second time later by reading the plan and the requirements. Each finding below is a case that
+fails on the first plan, worked by hand calculation. No limit was eased. Findings R1 to R9 come from the
+first review and R10 to R12 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PON swings the rectifier drains by over a volt and kicks 0.3 to 0.6 pC into each pair gate. With
+       rhigh biasing of 12 kOhm on 8 pF the gates recover in about 160 ns, so 15 to 40 mV of common mode
+       is left at c6 on the main gates only, and DET stays low at 100 mVppd at typical.
+     - serious
+     - PMOS cascode between the pair drains and R_D, rppd R_b of about 1 kOhm, and the same R_b and Cc
+       network on the replica gates (the replica is a second wk_input), so both recover alike.
+     - chain: gate_cm_diff_mv at c6 of every wake, after 300 ns and 20 us sleeps
+   * - R2
+     - With a slope factor of 1.4 to 1.55 and 85% of the input on the gates, R_D I_sum of 1.45 V gives a
+       step of 80 to 110 mV at fast, under the 120 mV limit.
+     - serious
+     - NMOS steering sink on the rectifier output takes about 45% of the idle current, so R_D grows about
+       1.8 times while ENV idles near 1.6 V, and the pair runs in weak inversion.
+     - rect: step_mv at every corner
+   * - R3
+     - A main-against-replica current mismatch reaches the latch multiplied by R_D I_sum over the step
+       (12 to 14 at fast). With the kit's per-instance draw of L and W, a pair of 250 um2 puts 8 to 13% of
+       the step on the offset line, and the fast margin falls to about 2 sigma.
+     - serious
+     - Each rectifier pair device is 16 separate instances and 800 um2, and the OTA and latch input
+       devices are separate instances too. The budget was recomputed at fast.
+     - chain with 10 mismatch samples at each corner (detect rows)
+   * - R4
+     - The ladder taps sit near VDDA minus 0.7 V. A 1.2 V TRIM level leaves a PMOS switch on and never
+       turns an NMOS switch on there, so every code gives the same THR.
+     - serious
+     - TRIM[3:0] goes through four more wk_lsup with outputs at 0 and VDDA, held through power-down,
+       driving PMOS tap switches.
+     - ladder: all 16 codes through kit buffers and wk_lsup
+   * - R5
+     - With STROBE launched at c7, clock-to-Q, the up-shifter, the latch at 1 mV, the SR latch, the
+       down-shifter and setup take 9.6 to 10 ns of the 10 ns cycle, a path no timing tool sees. A late
+       decision leaves the previous DET under a new VALID.
+     - serious at slow
+     - STROBE rises on the falling edge in c6, 5 ns after TRACK falls, which leaves 15 ns to the capture
+       at c8 and costs no wake-up time.
+     - chain: a 30 mVppd wake right after a 100 mVppd wake; latch bench at 1 mV
+   * - R6
+     - After power-on or a long sleep the hold capacitors may start at 0 V. At 50 V/us C_env needs 44 ns
+       to reach 2.2 V, and THR loaded directly by C_thr needed about 7 time constants of 9 ns.
+     - serious
+     - THR is buffered by a second follower, and both followers slew at 140 V/us or more into the hold
+       load.
+     - chain: the first wake starts from discharged hold nodes
+   * - R7
+     - At ss, -40 C, VDDA 3.6 V and VDDD 1.08 V the sg13_hv pull-down has about 0.23 V of overdrive
+       against a cross-coupled PMOS 1.6 times stronger than at 3.0 V, so a shifter sized at slow does not
+       flip and PON never rises.
+     - serious
+     - Pull-ups limited to about 10 uA by a series PMOS on VBP, so the pull-down wins at any VDDA.
+     - lsup: the project's own row at slow with VDDA 3.6 V
+   * - R8
+     - A 10 mV error on VG moves I_sum by about 20%. The power-down edge also kicks VG, and a 0.1 uA
+       keep-alive needs about 7 us to recover it, so each wake would depend on the sleep before it.
+     - serious
+     - A low-impedance VG driver while powered and for one cycle after, keep-alive branches only in
+       power-down, every bias line within 1 mV at c6.
+     - chain: vg_err_mv and vg_spread_mv at c6 after 300 ns and 20 us sleeps; bias: park_err_mv
+   * - R9
+     - The first CI budget counted 33 chain runs. The model's own runs, the faults and the trim search
+       bring it to about 70.
+     - minor
+     - Budget 70 runs and 150 s a chain run, with short one-wake decks for the model and the trim search.
+     - the run times recorded in the README
+   * - R10
+     - After VDDA ramps up, VG must charge 48 to 64 pF of coupling capacitance through a keep-alive of at
+       most 0.3 uA, which takes over 400 us. A wake 50 us after power-up finds VG about 2 V low, the pair
+       current several times too high and ENV and THR clipped, so DET is arbitrary. No bench started from
+       there, because the operating point starts with VG parked.
+     - serious
+     - The sequencer holds the VG driver on for PARK_CYCLES after reset is released and defers a wake
+       requested in that time. The least time from a valid supply to the first wake is stated in the
+       datasheet.
+     - pending: a chain run that ramps VDDA and wakes at the stated time
+   * - R11
+     - The first interface had no line that could keep the VG driver on for the cycle after PON falls, so
+       the driver turned off on the same edge that kicks the gates, and the kick stayed on 48 pF with at
+       most 0.3 uA to remove it.
+     - serious
+     - The sequencer has a VGEN output, with an eighth wk_lsup. VGEN rises with PON and falls one cycle
+       after PON falls, after an abort too.
+     - chain: vg_spread_mv over wakes after 300 ns and 20 us sleeps
+   * - R12
+     - The VG driver needs an output impedance near 80 Ohm into 48 to 64 pF behind R_b, so it is a
+       feedback amplifier, and no bench showed its stability.
+     - serious
+     - The VG driver's loop, loaded by both real gate networks, is part of the ota_loop bench, whose
+       pm_deg is the worst loop.
+     - ota_loop: pm_vg_deg, within pm_deg at every corner

@@ -1,0 +1,102 @@
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure.waveform import MeasureError, crossings, emit, read_table, run_folder, sample
+
+COLUMNS = ("time", "en", "valid", "det", "track", "amp", "vg", "vg_error", "gate_cm_diff")
+
+# burst amplitude classes in volts peak-to-peak differential
+STRONG = (0.065, 0.2)
+WEAK = (0.0, 0.045)
+
+
+@dataclass
+class Wake:
+    enable: float
+    valid: float
+    hold: float
+    amplitude: float
+    decision: int
+
+    @property
+    def delay(self):
+        return self.valid - self.enable
+
+
+def wakes(table, logic_high):
+    """Each rising edge of EN, paired with the VALID edge that ends it and the TRACK edge that opens the hold."""
+    time = table["time"]
+    level = logic_high / 2
+    enables = crossings(time, table["en"], level, 1)
+    if enables.size == 0:
+        raise MeasureError("EN never rises")
+    valids = crossings(time, table["valid"], level, 1)
+    valid_falls = crossings(time, table["valid"], level, -1)
+    holds = crossings(time, table["track"], level, -1)
+    found = []
+    for number, enable in enumerate(enables):
+        end = enables[number + 1] if number + 1 < enables.size else time[-1]
+        if sample(time, table["valid"], enable)[0] > level:
+            raise MeasureError(f"VALID is already high when EN rises at {enable * 1e9:.1f} ns")
+        valid = valids[(valids > enable) & (valids < end)]
+        if valid.size == 0:
+            raise MeasureError(f"no VALID after EN rises at {enable * 1e9:.1f} ns")
+        hold = holds[(holds > enable) & (holds < valid[0])]
+        if hold.size == 0:
+            raise MeasureError(f"the hold never opens in the wake at {enable * 1e9:.1f} ns")
+        fall = valid_falls[valid_falls > valid[0]]
+        settled = (valid[0] + (fall[0] if fall.size else time[-1])) / 2
+        decision = sample(time, table["det"], settled)[0]
+        found.append(Wake(enable, valid[0], hold[0], sample(time, table["amp"], enable)[0], int(decision > level)))
+    return found
+
+
+def classify(amplitude):
+    if STRONG[0] <= amplitude <= STRONG[1]:
+        return "strong"
+    if WEAK[0] <= amplitude <= WEAK[1]:
+        return "weak"
+    raise MeasureError(f"a burst of {amplitude * 1e3:.1f} mVppd is neither the strong nor the weak case")
+
+
+def figures(table, logic_high):
+    found = wakes(table, logic_high)
+    strong = [wake.decision for wake in found if classify(wake.amplitude) == "strong"]
+    weak = [wake.decision for wake in found if classify(wake.amplitude) == "weak"]
+    if not strong or not weak:
+        raise MeasureError("the record needs wakes at both burst amplitudes")
+    time = table["time"]
+    holds = np.array([wake.hold for wake in found])
+    vg_at_hold = sample(time, table["vg"], holds)
+    return {
+        "det_100": min(strong),
+        "det_30": max(weak),
+        "wake_ns": max(wake.delay for wake in found) * 1e9,
+        "wakes": len(found),
+        "gate_cm_diff_mv": np.max(np.abs(sample(time, table["gate_cm_diff"], holds))) * 1e3,
+        "vg_err_mv": np.max(np.abs(sample(time, table["vg_error"], holds))) * 1e3,
+        "vg_spread_mv": (vg_at_hold.max() - vg_at_hold.min()) * 1e3,
+    }
+
+
+def main():
+    try:
+        logic_high = float(os.environ["SIGNOFF_VDDD"])
+    except (KeyError, ValueError):
+        print("error: SIGNOFF_VDDD is not set to a number", file=sys.stderr)
+        return 1
+    try:
+        table = read_table(run_folder() / "chain.txt", COLUMNS)
+        for name, value in figures(table, logic_high).items():
+            emit(name, value)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

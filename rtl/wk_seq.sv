@@ -1,0 +1,102 @@
+`timescale 1ns / 1ps
+
+module wk_seq #(
+    parameter int TRACK_CYCLES  = 6,
+    parameter int DECIDE_CYCLES = 8,
+    parameter int PARK_CYCLES   = 256
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic din,
+    output logic pon,
+    output logic track,
+    output logic strobe,
+    output logic vgen,
+    output logic det,
+    output logic valid
+);
+
+    localparam int COUNT_BITS = $clog2(DECIDE_CYCLES + 1);
+    localparam int PARK_BITS  = $clog2(PARK_CYCLES + 1);
+
+    // reset synchroniser, asserted at once and released on a clock edge
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    logic [COUNT_BITS-1:0] count;
+    logic [PARK_BITS-1:0]  park;
+    logic                  busy;
+    logic                  served;
+    logic                  strobe_late;
+    logic                  start;
+    logic                  finish;
+    logic                  pon_next;
+
+    assign start    = en && !busy && !served && (park == '0);
+    assign finish   = busy && (count == COUNT_BITS'(DECIDE_CYCLES - 1));
+    assign pon_next = en && (start || (busy && !finish));
+
+    // wake sequence
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            busy   <= 1'b0;
+            served <= 1'b0;
+            count  <= '0;
+            pon    <= 1'b0;
+            track  <= 1'b0;
+            det    <= 1'b0;
+            valid  <= 1'b0;
+        end else if (!en) begin
+            busy   <= 1'b0;
+            served <= 1'b0;
+            count  <= '0;
+            pon    <= 1'b0;
+            track  <= 1'b0;
+            det    <= 1'b0;
+            valid  <= 1'b0;
+        end else if (start) begin
+            busy  <= 1'b1;
+            count <= '0;
+            pon   <= 1'b1;
+            track <= 1'b1;
+        end else if (busy) begin
+            count <= count + 1'b1;
+            if (count == COUNT_BITS'(TRACK_CYCLES - 1)) track <= 1'b0;
+            if (finish) begin
+                busy   <= 1'b0;
+                served <= 1'b1;
+                pon    <= 1'b0;
+                det    <= din;
+                valid  <= 1'b1;
+            end
+        end
+    end
+
+    // vg driver: parked after reset, on with pon and one cycle after it
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            park <= PARK_BITS'(PARK_CYCLES);
+            vgen <= 1'b0;
+        end else begin
+            if (park != '0) park <= park - 1'b1;
+            vgen <= (park != '0) || pon_next || pon;
+        end
+    end
+
+    // strobe rises half a cycle after track falls and falls with pon
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) strobe_late <= 1'b0;
+        else          strobe_late <= busy && !track && pon;
+    end
+
+    assign strobe = strobe_late && pon;
+
+endmodule

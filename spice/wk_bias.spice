@@ -1,0 +1,122 @@
+.subckt wk_bias VDDA VSS IBIAS VBN VBP VCN VCP VCASC VG PON PONB VGEN VGENB
+
+* vbn reference, the unit itself
+XNREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u
+XTBN VBN VDDA IBIAS VSS sg13_hv_nmos w=1u l=0.45u $ always on, carries no dc current
+
+* vbp diode, two units for a fast line
+XPBPA dbp VBP VDDA VDDA sg13_hv_pmos w=10u l=2u
+XPBPB dbp VBP VDDA VDDA sg13_hv_pmos w=10u l=2u
+XLBP dbp PONB VBP VDDA sg13_hv_pmos w=2u l=0.45u $ line switch, no dc current
+XWBP dbp PON sbp VSS sg13_hv_nmos w=4u l=0.45u
+XNBPA sbp VBN VSS VSS sg13_hv_nmos w=4u l=2u
+XNBPB sbp VBN VSS VSS sg13_hv_nmos w=4u l=2u
+
+* vcp diode
+XPCP dcp VCP VDDA VDDA sg13_hv_pmos w=1.1u l=1u $ drops 0.35 V on a unit source
+XLCP dcp PONB VCP VDDA sg13_hv_pmos w=2u l=0.45u
+XWCP dcp PON scp VSS sg13_hv_nmos w=2u l=0.45u
+XNCP scp VBN VSS VSS sg13_hv_nmos w=4u l=2u
+
+* vcasc diode, same as vcp
+XPCA dca VCASC VDDA VDDA sg13_hv_pmos w=1.1u l=1u $ same as xpcp
+XLCA dca PONB VCASC VDDA sg13_hv_pmos w=2u l=0.45u
+XWCA dca PON sca VSS sg13_hv_nmos w=2u l=0.45u
+XNCA sca VBN VSS VSS sg13_hv_nmos w=4u l=2u
+
+* vcn diode, half a unit
+XWCN scn PONB VDDA VDDA sg13_hv_pmos w=5u l=0.45u
+XPCN dcn VBP scn VDDA sg13_hv_pmos w=5u l=2u
+XNCN dcn VCN VSS VSS sg13_hv_nmos w=0.42u l=2u $ drops 0.35 V on a unit sink
+XLCN dcn PON VCN VSS sg13_hv_nmos w=2u l=0.45u
+
+* keep-alive diodes, about 1/200 of the main density
+XKBP VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=44u
+XKBPS VBP VBN VSS VSS sg13_hv_nmos w=1u l=100u $ about 45 nA
+XKCP VCP VCP VDDA VDDA sg13_hv_pmos w=0.15u l=40u
+XKCPS VCP VBN VSS VSS sg13_hv_nmos w=1u l=100u
+XKCA VCASC VCASC VDDA VDDA sg13_hv_pmos w=0.15u l=40u
+XKCAS VCASC VBN VSS VSS sg13_hv_nmos w=1u l=100u
+XKCNS VCN VBP VDDA VDDA sg13_hv_pmos w=1u l=44u
+XKCN VCN VCN VSS VSS sg13_hv_nmos w=0.15u l=150u
+
+* vg reference, one rectifier unit at 3.125 uA
+XPRS srep VGENB VDDA VDDA sg13_hv_pmos w=3.125u l=0.45u $ rectifier switch density
+XPREP drep VGREF srep VDDA sg13_hv_pmos w=100u l=0.5u ng=4 $ rectifier unit
+XPCR VGREF VCP drep VDDA sg13_hv_pmos w=3.125u l=1u $ holds the drain as the rectifier cascode does
+XP3 din VIN VGREF VGREF sg13_hv_pmos w=8u l=2u $ level shift, matches xp1
+XL3 din VGENB VIN VDDA sg13_hv_pmos w=2u l=0.45u
+XW3 din VGEN s3 VSS sg13_hv_nmos w=2u l=0.45u
+XN3 s3 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u $ 3.125 uA
+
+* vg keep-alive, reference scaled by 1/64
+XKRS skr VSS VDDA VDDA sg13_hv_pmos w=0.15u l=1.44u $ switch density at 1/64
+XKREP dkr VGREF skr VDDA sg13_hv_pmos w=0.9u l=0.5u
+XKCR VGREF VCP dkr VDDA sg13_hv_pmos w=0.15u l=3u
+XK3 VIN VIN VGREF VGREF sg13_hv_pmos w=0.25u l=4u
+XK3S VIN VBN VSS VSS sg13_hv_nmos w=1u l=100u $ about 45 nA
+XPARK VG VGEN VGREF VDDA sg13_hv_pmos w=2u l=0.45u $ ties vg to the reference when off
+
+* vg driver
+XDRV VDDA VSS VIN VBN VGEN VGENB VG VG wk_bias_vgdrv
+
+Cw_VBN IBIAS VSS 5f
+Cw_VBP VBP VSS 5f
+Cw_VCN VCN VSS 5f
+Cw_VCP VCP VSS 5f
+Cw_VCASC VCASC VSS 5f
+Cw_VG VG VSS 10f
+Cw_dbp dbp VSS 2f
+Cw_sbp sbp VSS 2f
+Cw_dcp dcp VSS 2f
+Cw_scp scp VSS 2f
+Cw_dca dca VSS 2f
+Cw_sca sca VSS 2f
+Cw_scn scn VSS 2f
+Cw_dcn dcn VSS 2f
+Cw_srep srep VSS 2f
+Cw_drep drep VSS 2f
+Cw_dkr dkr VSS 2f
+Cw_VGREF VGREF VSS 5f
+Cw_VIN VIN VSS 5f
+Cw_din din VSS 2f
+Cw_s3 s3 VSS 2f
+Cw_skr skr VSS 2f
+.ends wk_bias
+
+* flipped voltage follower, sense split from output so that its loop can be opened
+.subckt wk_bias_vgdrv VDDA VSS VIN VBN VGEN VGENB OUT SENSE
+XP1A xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u $ six xp3 copies at 18.75 uA
+XP1B xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
+XP1C xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
+XP1D xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
+XP1E xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
+XP1F xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
+* the sense device is cut from x while off, or it would feed vg from the pull-up
+XL1 xm VGENB x VDDA sg13_hv_pmos w=8u l=0.45u
+XU1 x VGEN VDDA VDDA sg13_hv_pmos w=2u l=0.45u $ holds the pass device off
+XW1 x VGEN s1 VSS sg13_hv_nmos w=4u l=0.45u
+XN1A s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u $ six 3.125 uA sinks
+XN1B s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
+XN1C s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
+XN1D s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
+XN1E s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
+XN1F s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
+XP2 OUT x VDDA VDDA sg13_hv_pmos w=8u l=0.5u $ pass device
+
+* x is held to about 40 kohm by a scaled copy of the pass device, so that the load and not x sets the loop pole
+XRX x xb VSS rhigh w=0.5u l=15u
+XPB xb xb VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ pass device density, 2.5 uA
+XWB xb VGEN sb VSS sg13_hv_nmos w=1u l=0.45u
+XNB sb VBN VSS VSS sg13_hv_nmos w=1u l=2u
+XW2 OUT VGEN s4 VSS sg13_hv_nmos w=4u l=0.45u
+XN4A s4 VBN VSS VSS sg13_hv_nmos w=4u l=2u $ sink for kicks
+XN4B s4 VBN VSS VSS sg13_hv_nmos w=4u l=2u
+
+Cw_x x VSS 5f
+Cw_xm xm VSS 3f
+Cw_xb xb VSS 2f
+Cw_sb sb VSS 2f
+Cw_s1 s1 VSS 2f
+Cw_s4 s4 VSS 2f
+.ends wk_bias_vgdrv
