@@ -3,9 +3,9 @@ Wacten supply current, one wake at 100 mVppd then 2 us of power-down
 .include benches/sequencer.inc
 .include benches/fixture.inc
 
-* one wake after the park time, clock running throughout
+* one wake after the park time, the clock stopping after VALID is cleared
 .param first=2765.5n
-VCLK clk_src 0 PULSE(0 {vddd} 2.5n 100p 100p 4.9n 10n)
+VCLK clk_src 0 PULSE(0 {vddd} 2.5n 100p 100p 4.9n 10n 293)
 VEN en_src 0 PWL(0 0 {first} 0 {first+0.1n} {vddd} {first+130n} {vddd} {first+130.1n} 0)
 VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 0.1 {first+150n} 0.1 {first+151n} 0)
 

@@ -105,3 +105,14 @@ first review and R10 to R12 from the second.
      - The VG driver's loop, loaded by both real gate networks, is part of the ota_loop bench, whose
        pm_deg is the worst loop.
      - ota_loop: pm_vg_deg, within pm_deg at every corner
+
+Changes after the review
+------------------------
+
+The replica gate network's coupling plates are tied to the ladder taps, not to VSS as planned. The
+ladder is off in power-down, so both taps fall onto VG in every sleep. With the plates on VSS the
+replica gates recovered their differential with 25 to 30 ns and reached only 83% of it at c6, which
+put THR at 25% of the step where the taps were set for 42%. With the plates on the taps a tap step
+reaches the gates at once. The price is that the replica gates now follow a moving VG within a few
+nanoseconds while the main gates follow it with 15 ns, so VG must be still during the track window.
+This change has had no independent review yet.

@@ -4,6 +4,14 @@
 XNREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u
 XTBN VBN VDDA IBIAS VSS sg13_hv_nmos w=1u l=0.45u $ always on, carries no dc current
 
+* power-up kick cancellation
+* the blocks' switches push VBN and VBP up and VCASC down as they power up, and
+* these plates put the charge back. they ride on VGEN, which falls 10 ns after PON,
+* so their opposite step lands once the blocks are down and VG is no longer driven.
+XQBN VGENB IBIAS cap_cmim w=5.1u l=5.1u $ 39 ff, set at typical
+XQBP VGENB VBP cap_cmim w=7.5u l=7.5u $ 84 ff
+XQCA VGEN VCASC cap_cmim w=9.5u l=9.5u $ 135 ff
+
 * vbp diode, two units for a fast line
 XPBPA dbp VBP VDDA VDDA sg13_hv_pmos w=10u l=2u
 XPBPB dbp VBP VDDA VDDA sg13_hv_pmos w=10u l=2u
