@@ -1,5 +1,6 @@
 Wacten bias settling at c6, wakes after 300 ns and 20 us sleeps against a 2 us wake
 .include spice/wacten.spice
+.include benches/start.inc
 
 * supplies and reference
 VDDA vdda 0 {vdd}

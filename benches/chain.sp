@@ -2,6 +2,7 @@ Wacten whole chain, first wake from discharged hold nodes, short and long sleeps
 .include spice/wacten.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
+.include benches/start.inc
 
 * wakes: enable rises 3 ns after a clock edge and stays high 130 ns, then sleeps of 300 ns or 20 us
 * the first wake waits for the sequencer's park time after reset

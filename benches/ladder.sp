@@ -1,4 +1,5 @@
 threshold ladder over all trim codes against the 100 mVppd step
+.include benches/ladder_start.inc
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -2,6 +2,7 @@ Wacten supply current, one wake at 100 mVppd then 2 us of power-down
 .include spice/wacten.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
+.include benches/start.inc
 
 * one wake after the park time, the clock stopping after VALID is cleared
 .param first=2765.5n
