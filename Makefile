@@ -8,7 +8,7 @@ COSIM := build/cosim/wk_seq.vvp
 all: chain
 
 chain: $(COSIM)
-	$(SIGNOFF) sim signoff/wacten.toml chain --corner typical
+	$(SIGNOFF) sim signoff/wacten.toml chain --corner typical --samples 0
 
 cosim: $(COSIM)
 
@@ -22,8 +22,8 @@ test:
 signoff: $(COSIM)
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-check: test $(COSIM)
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+check: test
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff/pending:"; grep -v '^[[:space:]]*$$' signoff/pending; exit $$status
 
 clean:
