@@ -22,7 +22,8 @@ first review and R10 to R12 from the second.
      - serious
      - PMOS cascode between the pair drains and R_D, rppd R_b of about 1 kOhm, and the same R_b and Cc
        network on the replica gates (the replica is a second wk_input), so both recover alike.
-     - chain: gate_cm_diff_mv at c6 of every wake, after 300 ns and 20 us sleeps
+     - bias: row gate_common_mode at c6 after 300 ns and 20 us sleeps; chain: gate_cm_diff_mv at c6 of
+       every wake
    * - R2
      - With a slope factor of 1.4 to 1.55 and 85% of the input on the gates, R_D I_sum of 1.45 V gives a
        step of 80 to 110 mV at fast, under the 120 mV limit.
@@ -73,7 +74,8 @@ first review and R10 to R12 from the second.
      - serious
      - A low-impedance VG driver while powered and for one cycle after, keep-alive branches only in
        power-down, every bias line within 1 mV at c6.
-     - chain: vg_err_mv and vg_spread_mv at c6 after 300 ns and 20 us sleeps; bias: park_err_mv
+     - bias: row bias_settling, every line at c6 against a 2 us wake, after 300 ns and 20 us sleeps;
+       chain: vg_err_mv and vg_spread_mv at c6 of every wake
    * - R9
      - The first CI budget counted 33 chain runs. The model's own runs, the faults and the trim search
        bring it to about 70.
