@@ -15,7 +15,7 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. Each was measured by `signoff run signoff/wacten.toml` on commit 6bb1aa9, run as CI runs it in a clean clone (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. Rows that the specification states on the extracted core stand on the schematic until the layout exists.
+Every figure below comes from the schematic, since no block is drawn yet. Each was measured by `signoff run signoff/wacten.toml` within `bash .ci/run` in a clean clone, on commit 6bb1aa9 and again, with the same figures, on commit bcc2fa9 (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. Rows that the specification states on the extracted core stand on the schematic until the layout exists.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
