@@ -51,7 +51,7 @@ The project's own rows hold the budgets of the architecture and the cases of the
 | wk_lsdn delay | 3 ns or less | 0.64 ns | 1.12 ns | 0.47 ns | met |
 | Sequencer bench in Icarus, aborts and park | no failure | 0 | | | met |
 
-The whole chain also reports, at c6 of each of its six wakes, the main minus replica gate common mode (0.43 mV worst at typical), the VG error against the bias generator's reference (0.86 mV) and the spread of VG over the wakes (0.71 mV). One chain run of 44.6 us takes about 9 CPU minutes at typical, against the 150 s that the architecture budgets, and the whole sign-off run took 29 minutes on 8 cores (1,717 s for the rows).
+The whole chain also reports, at c6 of each of its six wakes, the main minus replica gate common mode (0.43 mV worst at typical), the VG error against the bias generator's reference (0.86 mV) and the spread of VG over the wakes (0.71 mV). One chain run of 44.6 us took 9.3 CPU minutes at typical (`signoff sim signoff/wacten.toml chain --corner typical --samples 0` on the netlists of commit 7243955), against the 150 s that the architecture budgets, and the whole sign-off run took 29 minutes on 8 cores (1,717 s for the rows).
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
