@@ -43,7 +43,7 @@ VCLK6 clk_src clk_5 PULSE(0 {vddd} {w6-13n} 100p 100p 4.9n 10n 18)
 .ic v(xdut.env_held)=0 v(xdut.thr_held)=0
 
 .control
-save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep) v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held)
+save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.xref.vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep) v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held)
 tran 0.1n 44565.5n 0 20n
 let en = v(en)
 let valid = v(valid)
@@ -51,7 +51,7 @@ let det = v(det)
 let track = v(track)
 let amp = v(amp)
 let vg = v(xdut.vg)
-let vg_error = v(xdut.vg) - v(xdut.xbias.vgref)
+let vg_error = v(xdut.vg) - v(xdut.xbias.xref.vgref)
 let gate_cm_diff = (v(xdut.gp_main) + v(xdut.gn_main) - v(xdut.gp_rep) - v(xdut.gn_rep))/2
 set wr_singlescale
 set wr_vecnames
