@@ -3,7 +3,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/wk_seq.vvp
 
-.PHONY: all chain cosim test signoff check clean
+CROSSINGS_CONFIG := signoff/crossings/wacten_crossings.toml
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := rect ladder ota_dc ota_loop bias latch lsup
+
+.PHONY: all chain cosim test signoff check clean crossings
 
 all: chain
 
@@ -25,6 +29,22 @@ signoff: $(COSIM)
 check: test
 	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff/pending:"; grep -v '^[[:space:]]*$$' signoff/pending; exit $$status
+
+# one bench a job, its corners in turn, since a bench's runs share a folder
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/chain.log
+
+build/crossings/%.log: $(COSIM)
+	mkdir -p $(dir $@)
+	status=0; for corner in $(CROSSING_CORNERS); do \
+	  echo "== $* at $$corner: $(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $$corner"; \
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $$corner || status=1; \
+	done > $@.part 2>&1; mv $@.part $@; exit $$status
+
+# the whole chain at the up-shifter's hardest crossing only
+build/crossings/chain.log: $(COSIM)
+	mkdir -p $(dir $@)
+	{ echo "== chain at slow_cold_high: $(SIGNOFF) sim $(CROSSINGS_CONFIG) chain --corner slow_cold_high"; \
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) chain --corner slow_cold_high; } > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
 
 clean:
 	rm -rf build

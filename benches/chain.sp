@@ -6,7 +6,7 @@ Wacten whole chain, first wake from discharged hold nodes, short and long sleeps
 
 * wakes: enable rises 3 ns after a clock edge and stays high 130 ns, then sleeps of 300 ns or 20 us
 * the first wake waits for the sequencer's park time after reset
-.param w1=2765.5n
+.param w1=2768n
 .param w2={w1+430n}
 .param w3={w2+430n}
 .param w4={w3+20130n}
@@ -21,7 +21,8 @@ VEN en_src 0 PWL(0 0
 + {w6} 0 {w6+0.1n} {vddd} {w6+130n} {vddd} {w6+130.1n} 0)
 
 * bursts: strong, weak, strong, strong after the long sleep, weak, weak after the long sleep
-.param strong=0.1 weak=0.03 lead=30n tail=150n
+* each burst starts 30 ns before EN and ends about 10 ns after the hold opens at c6
+.param strong=0.1 weak=0.03 lead=30n tail=80n
 VAMP amp 0 PWL(0 0
 + {w1-lead} 0 {w1-lead+1n} {strong} {w1+tail} {strong} {w1+tail+1n} 0
 + {w2-lead} 0 {w2-lead+1n} {weak} {w2+tail} {weak} {w2+tail+1n} 0
@@ -30,21 +31,21 @@ VAMP amp 0 PWL(0 0
 + {w5-lead} 0 {w5-lead+1n} {weak} {w5+tail} {weak} {w5+tail+1n} 0
 + {w6-lead} 0 {w6-lead+1n} {weak} {w6+tail} {weak} {w6+tail+1n} 0)
 
-* 100 MHz clock in windows of whole cycles, from 13 ns before each wake to the edge that clears VALID,
-* so that the sleeps carry no clock edges; the first window also covers reset and the park time
-VCLK1 clk_1 0 PULSE(0 {vddd} 2.5n 100p 100p 4.9n 10n 293)
-VCLK2 clk_2 clk_1 PULSE(0 {vddd} {w2-13n} 100p 100p 4.9n 10n 18)
-VCLK3 clk_3 clk_2 PULSE(0 {vddd} {w3-13n} 100p 100p 4.9n 10n 18)
-VCLK4 clk_4 clk_3 PULSE(0 {vddd} {w4-13n} 100p 100p 4.9n 10n 18)
-VCLK5 clk_5 clk_4 PULSE(0 {vddd} {w5-13n} 100p 100p 4.9n 10n 18)
-VCLK6 clk_src clk_5 PULSE(0 {vddd} {w6-13n} 100p 100p 4.9n 10n 18)
+* 100 MHz clock with 1 ns edges in windows of whole cycles, from reset through the park, then from
+* 15.5 ns before each wake to the edge that clears VALID, so that the sleeps carry no clock edges
+VCLK1 clk_1 0 PULSE(0 {vddd} 4.5n 1n 1n 4n 10n 293)
+VCLK2 clk_2 clk_1 PULSE(0 {vddd} {w2-13.5n} 1n 1n 4n 10n 18)
+VCLK3 clk_3 clk_2 PULSE(0 {vddd} {w3-13.5n} 1n 1n 4n 10n 18)
+VCLK4 clk_4 clk_3 PULSE(0 {vddd} {w4-13.5n} 1n 1n 4n 10n 18)
+VCLK5 clk_5 clk_4 PULSE(0 {vddd} {w5-13.5n} 1n 1n 4n 10n 18)
+VCLK6 clk_src clk_5 PULSE(0 {vddd} {w6-13.5n} 1n 1n 4n 10n 18)
 
 * hold nodes start discharged
 .ic v(xdut.env_held)=0 v(xdut.thr_held)=0
 
 .control
 save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.xref.vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep) v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held)
-tran 0.1n 44565.5n 0 20n
+tran 0.1n 44568n 0 20n
 let en = v(en)
 let valid = v(valid)
 let det = v(det)
@@ -53,9 +54,10 @@ let amp = v(amp)
 let vg = v(xdut.vg)
 let vg_error = v(xdut.vg) - v(xdut.xbias.xref.vgref)
 let gate_cm_diff = (v(xdut.gp_main) + v(xdut.gn_main) - v(xdut.gp_rep) - v(xdut.gn_rep))/2
+let margin = v(xdut.env_held) - v(xdut.thr_held)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt en valid det track amp vg vg_error gate_cm_diff
+wrdata chain.txt en valid det track amp vg vg_error gate_cm_diff margin
 wrdata chain_nodes.txt v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held)
 .endc
 .end

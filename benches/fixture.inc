@@ -7,8 +7,10 @@ IBIAS 0 ibias 10u
 XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
 XSEQ vddd 0 clk rst_n en dout pon track strobe vgen det valid wk_sequencer
 
-* clock, reset, enable and trim through kit buffers; the deck drives clk_src, en_src and amp
-XBCLK clk clk_src vddd 0 sg13g2_buf_1
+* The clock reaches only the cosimulated sequencer, so it comes through 50 ohm without a kit
+* buffer, whose edges cost two thirds of the chain's run time. Reset, enable and trim go through
+* kit buffers. The deck drives clk_src, en_src and amp.
+RCLK clk_src clk 50
 VRST rst_src 0 PWL(0 0 25.4n 0 25.6n {vddd})
 XBRST rst_n rst_src vddd 0 sg13g2_buf_1
 XBEN en en_src vddd 0 sg13g2_buf_1

@@ -6,11 +6,15 @@ import numpy as np
 
 from measure.waveform import MeasureError, crossings, emit, read_table, run_folder, sample
 
-COLUMNS = ("time", "en", "valid", "det", "track", "amp", "vg", "vg_error", "gate_cm_diff")
+COLUMNS = ("time", "en", "valid", "det", "track", "amp", "vg", "vg_error", "gate_cm_diff", "margin")
 
 # burst amplitude classes in volts peak-to-peak differential
 STRONG = (0.065, 0.2)
 WEAK = (0.0, 0.045)
+OVERLOAD = (0.5, 2.5)
+
+# the held difference is read after the hold switches' charge has landed and before STROBE fires
+MARGIN_DELAY = 4e-9
 
 
 @dataclass
@@ -20,6 +24,7 @@ class Wake:
     hold: float
     amplitude: float
     decision: int
+    margin: float
 
     @property
     def delay(self):
@@ -50,7 +55,8 @@ def wakes(table, logic_high):
         fall = valid_falls[valid_falls > valid[0]]
         settled = (valid[0] + (fall[0] if fall.size else time[-1])) / 2
         decision = sample(time, table["det"], settled)[0]
-        found.append(Wake(enable, valid[0], hold[0], sample(time, table["amp"], enable)[0], int(decision > level)))
+        margin = sample(time, table["margin"], hold[0] + MARGIN_DELAY)[0]
+        found.append(Wake(enable, valid[0], hold[0], sample(time, table["amp"], enable)[0], int(decision > level), margin))
     return found
 
 
@@ -59,27 +65,43 @@ def classify(amplitude):
         return "strong"
     if WEAK[0] <= amplitude <= WEAK[1]:
         return "weak"
-    raise MeasureError(f"a burst of {amplitude * 1e3:.1f} mVppd is neither the strong nor the weak case")
+    if OVERLOAD[0] <= amplitude <= OVERLOAD[1]:
+        return "overload"
+    raise MeasureError(f"a burst of {amplitude * 1e3:.1f} mVppd is neither the strong, the weak nor the overload case")
 
 
 def figures(table, logic_high):
     found = wakes(table, logic_high)
-    strong = [wake.decision for wake in found if classify(wake.amplitude) == "strong"]
-    weak = [wake.decision for wake in found if classify(wake.amplitude) == "weak"]
-    if not strong or not weak:
+    kinds = [classify(wake.amplitude) for wake in found]
+
+    # a weak wake right after an overload is judged on its own
+    recovering = [number for number in range(1, len(found)) if kinds[number - 1] == "overload" and kinds[number] == "weak"]
+    strong = [wake for wake, kind in zip(found, kinds) if kind == "strong"]
+    weak = [wake for number, (wake, kind) in enumerate(zip(found, kinds)) if kind == "weak" and number not in recovering]
+    if not strong or not (weak or recovering):
         raise MeasureError("the record needs wakes at both burst amplitudes")
+    if kinds.count("overload") > len(recovering):
+        raise MeasureError("an overload wake is not followed by a weak wake")
+
     time = table["time"]
     holds = np.array([wake.hold for wake in found])
     vg_at_hold = sample(time, table["vg"], holds)
-    return {
-        "det_100": min(strong),
-        "det_30": max(weak),
+    result = {
+        "det_100": min(wake.decision for wake in strong),
+        "margin_100_mv": min(wake.margin for wake in strong) * 1e3,
         "wake_ns": max(wake.delay for wake in found) * 1e9,
         "wakes": len(found),
         "gate_cm_diff_mv": np.max(np.abs(sample(time, table["gate_cm_diff"], holds))) * 1e3,
         "vg_err_mv": np.max(np.abs(sample(time, table["vg_error"], holds))) * 1e3,
         "vg_spread_mv": (vg_at_hold.max() - vg_at_hold.min()) * 1e3,
     }
+    if weak:
+        result["det_30"] = max(wake.decision for wake in weak)
+        result["margin_30_mv"] = max(wake.margin for wake in weak) * 1e3
+    if recovering:
+        result["det_30_after_overload"] = max(found[number].decision for number in recovering)
+        result["margin_30_after_overload_mv"] = max(found[number].margin for number in recovering) * 1e3
+    return result
 
 
 def main():

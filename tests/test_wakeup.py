@@ -17,13 +17,13 @@ def pulse(time, start, stop, high=HIGH):
 
 
 def record(cases, length=None):
-    """cases: (enable time, wake delay, decision, amplitude, vg at the hold, gate common-mode difference)."""
+    """cases: (enable time, wake delay, decision, amplitude, vg at the hold, gate common-mode difference[, held margin])."""
     length = length or cases[-1][0] + 400e-9
     time = np.arange(0, length, STEP)
     table = {name: np.zeros_like(time) for name in wakeup.COLUMNS}
     table["time"] = time
     table["vg"] = np.full_like(time, 2.5)
-    for enable, delay, decision, amplitude, vg, cm in cases:
+    for enable, delay, decision, amplitude, vg, cm, *held in cases:
         valid = enable + delay
         hold = enable + delay - 25e-9
         table["en"] += pulse(time, enable, valid + 30e-9)
@@ -36,6 +36,7 @@ def record(cases, length=None):
         table["vg"][near] = vg
         table["gate_cm_diff"][near] = cm
         table["vg_error"][near] = vg - 2.5
+        table["margin"][(time > hold) & (time < valid)] = held[0] if held else (0.1 if decision else -0.05)
     return table
 
 
@@ -80,6 +81,45 @@ def test_hold_time_figures_take_the_largest_magnitude(order):
     assert result["gate_cm_diff_mv"] == pytest.approx(0.2, abs=1e-6)
     assert result["vg_err_mv"] == pytest.approx(0.3, abs=1e-6)
     assert result["vg_spread_mv"] == pytest.approx(0.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("margins", [(0.12, 0.15), (0.15, 0.12)])
+def test_margins_take_the_worst_wake_in_both_orders(margins):
+    table = record([(100e-9, 90e-9, 1, 0.1, 2.5, 0, margins[0]), (500e-9, 90e-9, 1, 0.1, 2.5, 0, margins[1]),
+                    (900e-9, 90e-9, 0, 0.03, 2.5, 0, -0.07 + margins[0] / 10), (1300e-9, 90e-9, 0, 0.03, 2.5, 0, -0.07 + margins[1] / 10)])
+    result = wakeup.figures(table, HIGH)
+    assert result["margin_100_mv"] == pytest.approx(120.0, abs=1e-6)
+    assert result["margin_30_mv"] == pytest.approx(-55.0, abs=1e-6)
+
+
+def test_margin_is_read_after_the_hold_opens():
+    table = record([(100e-9, 90e-9, 1, 0.1, 2.5, 0, 0.2), (500e-9, 90e-9, 0, 0.03, 2.5, 0, -0.06)])
+    table["margin"][table["time"] < 166e-9] = -1.0
+    assert wakeup.figures(table, HIGH)["margin_100_mv"] == pytest.approx(200.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("decision", [0, 1])
+def test_a_weak_wake_after_an_overload_is_judged_apart(decision):
+    table = record([(100e-9, 90e-9, 1, 0.1, 2.5, 0), (500e-9, 90e-9, 0, 0.03, 2.5, 0),
+                    (900e-9, 90e-9, 1, 1.0, 2.5, 0, 0.9), (1300e-9, 90e-9, decision, 0.03, 2.5, 0, 0.02 if decision else -0.03)])
+    result = wakeup.figures(table, HIGH)
+    assert result["det_30"] == 0
+    assert result["det_30_after_overload"] == decision
+    assert result["margin_30_after_overload_mv"] == pytest.approx(20.0 if decision else -30.0, abs=1e-6)
+
+
+def test_an_overload_record_needs_no_plain_weak_wake():
+    table = record([(100e-9, 90e-9, 1, 0.1, 2.5, 0), (500e-9, 90e-9, 1, 1.0, 2.5, 0, 0.9), (900e-9, 90e-9, 1, 0.03, 2.5, 0, 0.01)])
+    result = wakeup.figures(table, HIGH)
+    assert "det_30" not in result
+    assert result["det_30_after_overload"] == 1
+
+
+def test_an_overload_without_a_weak_wake_after_it_fails():
+    table = record([(100e-9, 90e-9, 1, 1.0, 2.5, 0), (500e-9, 90e-9, 0, 0.03, 2.5, 0), (900e-9, 90e-9, 1, 1.0, 2.5, 0),
+                    (1300e-9, 90e-9, 1, 0.1, 2.5, 0)])
+    with pytest.raises(MeasureError, match="overload"):
+        wakeup.figures(table, HIGH)
 
 
 def test_valid_already_high_at_enable_fails():
