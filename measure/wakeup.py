@@ -99,6 +99,7 @@ def figures(table, logic_high):
         result["det_30"] = max(wake.decision for wake in weak)
         result["margin_30_mv"] = max(wake.margin for wake in weak) * 1e3
     if recovering:
+        result["det_overload"] = min(wake.decision for wake, kind in zip(found, kinds) if kind == "overload")
         result["det_30_after_overload"] = max(found[number].decision for number in recovering)
         result["margin_30_after_overload_mv"] = max(found[number].margin for number in recovering) * 1e3
     return result

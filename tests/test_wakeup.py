@@ -104,6 +104,7 @@ def test_a_weak_wake_after_an_overload_is_judged_apart(decision):
                     (900e-9, 90e-9, 1, 1.0, 2.5, 0, 0.9), (1300e-9, 90e-9, decision, 0.03, 2.5, 0, 0.02 if decision else -0.03)])
     result = wakeup.figures(table, HIGH)
     assert result["det_30"] == 0
+    assert result["det_overload"] == 1
     assert result["det_30_after_overload"] == decision
     assert result["margin_30_after_overload_mv"] == pytest.approx(20.0 if decision else -30.0, abs=1e-6)
 
@@ -113,6 +114,11 @@ def test_an_overload_record_needs_no_plain_weak_wake():
     result = wakeup.figures(table, HIGH)
     assert "det_30" not in result
     assert result["det_30_after_overload"] == 1
+
+
+def test_a_missed_overload_wake_is_found():
+    table = record([(100e-9, 90e-9, 1, 0.1, 2.5, 0), (500e-9, 90e-9, 0, 1.0, 2.5, 0, -0.01), (900e-9, 90e-9, 0, 0.03, 2.5, 0)])
+    assert wakeup.figures(table, HIGH)["det_overload"] == 0
 
 
 def test_an_overload_without_a_weak_wake_after_it_fails():
