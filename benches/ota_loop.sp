@@ -51,12 +51,15 @@ XHOLD3o vdda 0 out3o held3o 0 hi wk_hold
 XLATCH3o 0 held3o 0 0 sg13_hv_nmos w=16u l=0.5u
 RKEEP3o held3o src3 1g
 
-* vg driver copy opened between output and sense, both wk_input loads on its output
+* vg driver copy opened between output and sense, loaded as in the top level
+* the main network's plates see the input source, the replica's plates and resistors sit on the
+* ladder taps at midscale, so the string lies between vgo and the replica
 XDRV vdda 0 xbias.vin vbn hi 0 vgo vgs wk_bias_vgdrv
-VINJ vgo vgs DC 0 AC 1
+VINJ vgo vgs DC 0 AC 0
 IINJ 0 vgo DC 0 AC 0
 XIN_MAIN rxp rxn gp gn vgo vgo 0 wk_input
-XIN_REP 0 0 gpr gnr vgo vgo 0 wk_input
+XLADDER vdda 0 vgo tp tn vbp vbn hi 0 hi 0 0 0 0 hi hi hi wk_ladder
+XIN_REP tp tn gpr gnr tp tn 0 wk_input
 XGP vdda gp vdda vdda sg13_hv_pmos w=1600u l=0.5u
 XGN vdda gn vdda vdda sg13_hv_pmos w=1600u l=0.5u
 XGPR vdda gpr vdda vdda sg13_hv_pmos w=1600u l=0.5u
@@ -64,6 +67,9 @@ XGNR vdda gnr vdda vdda sg13_hv_pmos w=1600u l=0.5u
 VRX rx 0 1.2
 RRXP rx rxp 50
 RRXN rx rxn 50
+Cw_vgo vgo 0 35f
+Cw_tp tp 0 5f
+Cw_tn tn 0 5f
 
 .control
 save all
@@ -110,7 +116,10 @@ foreach case 1c 2c 3c 1o 2o 3o
   end
 end
 
-* double injection: voltage run above, current run below
+* double injection on the vg loop, followers quiet so that nothing reaches it through the bias lines
+alter vac acmag = 0
+alter vinj acmag = 1
+ac dec 40 1k 2g
 let tv = -v(vgo)/v(vgs)
 alter vinj acmag = 0
 alter iinj acmag = 1
@@ -118,7 +127,7 @@ ac dec 40 1k 2g
 let ix = i(vinj)
 let iy = 1 - ix
 let ti = iy/ix
-let tg = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tg = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
 let mag = db(tg)
 let ph = cph(tg)*180/pi
 let ph = 180 + ph - 360*floor((ph[0] + 180)/360)

@@ -62,27 +62,61 @@ XFB6 fb VBP ps VDDA sg13_hv_pmos w=10u l=2u
 XFB7 fb VBP ps VDDA sg13_hv_pmos w=10u l=2u
 
 * folded cascodes, 35 uA each
-XCA g VCP fa VDDA sg13_hv_pmos w=25u l=1u $ 1.4 times the unit density
-XCB OUT VCP fb VDDA sg13_hv_pmos w=25u l=1u
+XCA g VCP fa VDDA sg13_hv_pmos w=12.5u l=0.5u $ short, keeps the fold pole above 200 mhz
+XCB OUT VCP fb VDDA sg13_hv_pmos w=12.5u l=0.5u
 
-* wide-swing mirror
-XNCA g VCN ma VSS sg13_hv_nmos w=10u l=1u $ 2.5 vcn units
-XNCB OUT VCN mb VSS sg13_hv_nmos w=10u l=1u
-XNMA ma g ms VSS sg13_hv_nmos w=5u l=1u $ short and narrow, the mirror pole limits the margin
-XNMB mb g ms VSS sg13_hv_nmos w=5u l=1u
+* mirror cascodes, wide so that ma sits near 0.4 V under VCN
+XNCA1 g VCN ma VSS sg13_hv_nmos w=5u l=1u
+XNCA2 g VCN ma VSS sg13_hv_nmos w=5u l=1u
+XNCA3 g VCN ma VSS sg13_hv_nmos w=5u l=1u
+XNCA4 g VCN ma VSS sg13_hv_nmos w=5u l=1u
+XNCA5 g VCN ma VSS sg13_hv_nmos w=5u l=1u
+XNCA6 g VCN ma VSS sg13_hv_nmos w=5u l=1u
+XNCA7 g VCN ma VSS sg13_hv_nmos w=5u l=1u
+XNCA8 g VCN ma VSS sg13_hv_nmos w=5u l=1u
+XNCB1 OUT VCN mb VSS sg13_hv_nmos w=5u l=1u
+XNCB2 OUT VCN mb VSS sg13_hv_nmos w=5u l=1u
+XNCB3 OUT VCN mb VSS sg13_hv_nmos w=5u l=1u
+XNCB4 OUT VCN mb VSS sg13_hv_nmos w=5u l=1u
+XNCB5 OUT VCN mb VSS sg13_hv_nmos w=5u l=1u
+XNCB6 OUT VCN mb VSS sg13_hv_nmos w=5u l=1u
+XNCB7 OUT VCN mb VSS sg13_hv_nmos w=5u l=1u
+XNCB8 OUT VCN mb VSS sg13_hv_nmos w=5u l=1u
+
+* wide-swing mirror, 32 um2 a side at a low gm/I for offset
+* it runs at the edge of triode, so its current also follows the cascodes' vt, which is why they are arrays too
+XNMA1 ma g ms VSS sg13_hv_nmos w=1u l=4u
+XNMA2 ma g ms VSS sg13_hv_nmos w=1u l=4u
+XNMA3 ma g ms VSS sg13_hv_nmos w=1u l=4u
+XNMA4 ma g ms VSS sg13_hv_nmos w=1u l=4u
+XNMA5 ma g ms VSS sg13_hv_nmos w=1u l=4u
+XNMA6 ma g ms VSS sg13_hv_nmos w=1u l=4u
+XNMA7 ma g ms VSS sg13_hv_nmos w=1u l=4u
+XNMA8 ma g ms VSS sg13_hv_nmos w=1u l=4u
+XNMB1 mb g ms VSS sg13_hv_nmos w=1u l=4u
+XNMB2 mb g ms VSS sg13_hv_nmos w=1u l=4u
+XNMB3 mb g ms VSS sg13_hv_nmos w=1u l=4u
+XNMB4 mb g ms VSS sg13_hv_nmos w=1u l=4u
+XNMB5 mb g ms VSS sg13_hv_nmos w=1u l=4u
+XNMB6 mb g ms VSS sg13_hv_nmos w=1u l=4u
+XNMB7 mb g ms VSS sg13_hv_nmos w=1u l=4u
+XNMB8 mb g ms VSS sg13_hv_nmos w=1u l=4u
 XNS ms PON VSS VSS sg13_hv_nmos w=30u l=0.45u $ shared, so the mirror stays matched
 
-* output capacitor, keeps the margin with the hold switch open
-XCC OUT VSS cap_cmim w=17u l=17u $ 0.43 pF
+* output load with a series zero
+* the mirror pole costs about 10 degrees, and a zero near 140 mhz gives them back without a larger capacitor
+XRZ OUT oz VSS rppd w=1u l=10u $ about 2.7 kohm
+XCC oz VSS cap_cmim w=17u l=17u $ 0.43 pF
 
 Cw_tail tail VSS 5f
 Cw_ts ts VSS 2f
 Cw_ps ps VSS 5f
 Cw_fa fa VSS 5f
 Cw_fb fb VSS 5f
-Cw_g g VSS 3f
-Cw_ma ma VSS 2f
-Cw_mb mb VSS 2f
-Cw_ms ms VSS 2f
+Cw_g g VSS 8f
+Cw_ma ma VSS 4f
+Cw_mb mb VSS 4f
+Cw_ms ms VSS 5f
 Cw_OUT OUT VSS 5f
+Cw_oz oz VSS 2f
 .ends wk_ota
