@@ -2,8 +2,13 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/wk_seq.vvp
+DRAWN := wk_ota wk_hold
+GDS := $(DRAWN:%=build/gds/%.gds)
+LVS := $(DRAWN:%=build/lvs/%.spice)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all chain cosim test signoff check clean
+.PHONY: all chain cosim layout image test signoff check clean
 
 all: chain
 
@@ -16,10 +21,23 @@ $(COSIM): rtl/wk_seq.sv rtl/wk_seq_cosim.v
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+layout: $(GDS) $(LVS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	klayout -zz -r $<
+
+# the drawn blocks are compared without their estimated wire loads
+build/lvs/%.spice: spice/%.spice
+	mkdir -p $(dir $@)
+	grep -v '^Cw_' $< > $@
+
+image: build/gds/wk_ota.gds
+	GDS=$< PNG=doc/images/wk_ota.png klayout -zz -r layout/png.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 check: test

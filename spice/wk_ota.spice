@@ -104,8 +104,8 @@ XNMB8 mb g ms VSS sg13_hv_nmos w=1u l=4u
 XNS ms PON VSS VSS sg13_hv_nmos w=30u l=0.45u $ shared, so the mirror stays matched
 
 * output load with a series zero
-* the mirror pole costs about 10 degrees, and a zero near 140 mhz gives them back without a larger capacitor
-XRZ OUT oz VSS rppd w=1u l=10u $ about 2.7 kohm
+* the mirror pole and the drawn wiring cost about 20 degrees, and a zero near 65 mhz gives them back without a larger capacitor
+XRZ OUT oz VSS rppd w=1u l=22u $ about 5.8 kohm
 XCC oz VSS cap_cmim w=17u l=17u $ 0.43 pF
 
 Cw_tail tail VSS 5f
