@@ -10,7 +10,6 @@ LAYERS = {
 }
 
 VIA = 0.19
-VIA_PAD = 0.3
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
 TRUNK_WIDTH = 0.4
@@ -158,7 +157,7 @@ class Row:
         return x - self.gap
 
 
-def tap_ring(block, x0, y0, x1, y1, net, channel_y, kind="p"):
+def tap_ring(block, x0, y0, x1, y1, net, kind="p"):
     """A substrate or well tie ring from the kit's tap cells, joined to its trunk by a metal3 strap along the top."""
     name = "ptap1" if kind == "p" else "ntap1"
     width = 0.78 if kind == "p" else 1.0
@@ -171,16 +170,14 @@ def tap_ring(block, x0, y0, x1, y1, net, channel_y, kind="p"):
     edge = 0.09 if kind == "p" else 0.03
     for x_side in (x0, x1 - width):
         block.rect("metal1", x_side + edge, y0 + edge, x_side + width - edge, y1 - edge)
-    y1 = y1 - width / 2 + 0.25
 
     # strap from the top side to the trunk
-    x_trunk = block.trunk_x(net)
+    y = y1 - width / 2
     for index in range(4):
-        cx = x0 + 1.0 + index * 1.0
-        block.via(1, cx, y1 - 0.25)
-        block.via(2, cx, y1 - 0.25)
-    block.rect("metal3", x0 + 0.85, y1 - 0.4, x_trunk + 0.2, y1 - 0.1)
-    block.tap(net, y1 - 0.25)
+        block.via(1, x0 + 1.0 + index, y)
+        block.via(2, x0 + 1.0 + index, y)
+    block.rect("metal3", x0 + 0.85, y - 0.15, block.trunk_x(net) + 0.2, y + 0.15)
+    block.tap(net, y)
 
 
 def trunks(block, nets, x0):
@@ -281,7 +278,7 @@ class Group:
             inset = 0.78 + 0.4
             block.place(block.pcell("ptap1", w=f"{round(self.x1 - self.x0 - 2 * inset, 2)}u", l="0.78u"), self.x0 + inset, y)
             block.rect("metal1", self.x0 + 0.5, y + 0.2, self.x1 - 0.5, y + 0.58)
-        tap_ring(block, self.x0, self.y0, self.x1, self.y1, tie_net, None, "p" if self.kind == "n" else "n")
+        tap_ring(block, self.x0, self.y0, self.x1, self.y1, tie_net, "p" if self.kind == "n" else "n")
 
 
 def rppd(block, x0, y0, w, l, bottom_net, top_net):

@@ -5,7 +5,6 @@ sys.path.insert(0, "layout")
 from draw import Block, Group, draw_trunks, mim, rppd, trunks, write
 
 PORTS = ["VDDA", "VSS", "INP", "INN", "OUT", "VBN", "VBP", "VCN", "VCP", "PON", "PONB"]
-INNER = ["tail", "ts", "fa", "fb", "g", "ma", "mb", "ms", "ps", "oz"]
 
 block = Block("wk_ota")
 nmos = Group(block, "n", 0, 0)
