@@ -1,13 +1,8 @@
 Wacten bias settling at c6, wakes after 300 ns and 20 us sleeps against a 2 us wake
 .include spice/wacten.spice
-.include benches/start.inc
+.include benches/ramp.inc
 
-* supplies and reference
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
-IBIAS 0 ibias 10u
-
-XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
+XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen cancel trim3 trim2 trim1 trim0 dout wacten
 
 * quiet input
 VRX rx 0 1.2
@@ -24,8 +19,9 @@ XBT2 trim2 trim2_src vddd 0 sg13g2_buf_1
 XBT1 trim1 trim1_src vddd 0 sg13g2_buf_1
 XBT0 trim0 trim0_src vddd 0 sg13g2_buf_1
 
-* The first wake lasts 2 us and the reference wake stays on to the end. Sleeps of
-* 300 ns and 20 us precede the two wakes that are judged.
+* The first wake starts once the supplies are valid and lasts 2 us, and the reference wake
+* stays on to the end. Sleeps of 300 ns and 20 us precede the two wakes that are judged.
+* CANCEL is VGEN here, since no wake starts inside a park.
 .param w0=200n w1=2.5u w2=22.58u wr=22.96u edge=100p
 VPON pon_src 0 PWL(0 0
 + {w0} 0 {w0+edge} {vddd} {w1-300n} {vddd} {w1-300n+edge} 0
@@ -48,13 +44,14 @@ VSTROBE strobe_src 0 PWL(0 0
 + {w2+65n} 0 {w2+65n+edge} {vddd} {w2+80n} {vddd} {w2+80n+edge} 0)
 XBPON pon pon_src vddd 0 sg13g2_buf_1
 XBVGEN vgen vgen_src vddd 0 sg13g2_buf_1
+XBCANCEL cancel vgen_src vddd 0 sg13g2_buf_1
 XBTRACK track track_src vddd 0 sg13g2_buf_1
 XBSTROBE strobe strobe_src vddd 0 sg13g2_buf_1
 
 .control
 save i(vdda) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.vcasc) v(xdut.vg)
 + v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep)
-tran 0.1n 24.96u 0 20n
+tran 0.1n 24.96u 0 20n uic
 
 * c6 of the wakes after the short and the long sleep, and the end of the reference
 let settle = 0

@@ -1,16 +1,11 @@
-* supplies and reference
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
-IBIAS 0 ibias 10u
+.include benches/ramp.inc
 
 * ip with its sequencer
-XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
-XSEQ vddd 0 clk rst_n en dout pon track strobe vgen det valid wk_sequencer
+XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen cancel trim3 trim2 trim1 trim0 dout wacten
+XSEQ vddd 0 clk rst_n en dout pon track strobe vgen cancel det valid wk_sequencer
 
-* clock, reset, enable and trim through kit buffers; the deck drives clk_src, en_src and amp
+* clock, enable and trim through kit buffers; the deck drives clk_src, en_src and amp
 XBCLK clk clk_src vddd 0 sg13g2_buf_1
-VRST rst_src 0 PWL(0 0 25.4n 0 25.6n {vddd})
-XBRST rst_n rst_src vddd 0 sg13g2_buf_1
 XBEN en en_src vddd 0 sg13g2_buf_1
 VT3 trim3_src 0 {vddd}
 VT2 trim2_src 0 0

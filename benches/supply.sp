@@ -2,7 +2,6 @@ Wacten supply current, one wake at 100 mVppd then 2 us of power-down
 .include spice/wacten.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.include benches/start.inc
 
 * one wake after the park time, the clock stopping after VALID is cleared
 .param first=2765.5n
@@ -12,7 +11,7 @@ VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 0.1 {first+150n} 0.1 {first+151n} 0
 
 .control
 save v(en) v(valid) v(vddd) i(vdda)
-tran 0.1n 5000n 0 20n
+tran 0.1n 5000n 0 20n uic
 let half = v(vddd)[0]/2
 meas tran t_enable when v(en)=$&half rise=1
 meas tran t_valid when v(valid)=$&half rise=1

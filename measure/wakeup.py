@@ -82,14 +82,14 @@ def figures(table, logic_high):
     }
 
 
-def main():
+def main(record="chain.txt"):
     try:
         logic_high = float(os.environ["SIGNOFF_VDDD"])
     except (KeyError, ValueError):
         print("error: SIGNOFF_VDDD is not set to a number", file=sys.stderr)
         return 1
     try:
-        table = read_table(run_folder() / "chain.txt", COLUMNS)
+        table = read_table(run_folder() / record, COLUMNS)
         for name, value in figures(table, logic_high).items():
             emit(name, value)
     except MeasureError as error:
@@ -99,4 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:2]))

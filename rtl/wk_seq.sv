@@ -13,6 +13,7 @@ module wk_seq #(
     output logic track,
     output logic strobe,
     output logic vgen,
+    output logic cancel,
     output logic det,
     output logic valid
 );
@@ -39,10 +40,14 @@ module wk_seq #(
     logic                  start;
     logic                  finish;
     logic                  pon_next;
+    logic                  vgen_next;
 
-    assign start    = en && !busy && !served && (park == '0);
-    assign finish   = busy && (count == COUNT_BITS'(DECIDE_CYCLES - 1));
-    assign pon_next = en && (start || (busy && !finish));
+    // The analog part stays powered through the park, so the bias lines settle with their
+    // loads on. A wake asked for in the park starts on its last cycle and PON does not drop.
+    assign start     = en && !busy && !served && (park <= PARK_BITS'(1));
+    assign finish    = busy && (count == COUNT_BITS'(DECIDE_CYCLES - 1));
+    assign pon_next  = (park > PARK_BITS'(1)) || (en && (start || (busy && !finish)));
+    assign vgen_next = (park != '0) || pon_next || pon;
 
     // wake sequence
     always_ff @(posedge clk or negedge reset_n) begin
@@ -50,7 +55,6 @@ module wk_seq #(
             busy   <= 1'b0;
             served <= 1'b0;
             count  <= '0;
-            pon    <= 1'b0;
             track  <= 1'b0;
             det    <= 1'b0;
             valid  <= 1'b0;
@@ -58,14 +62,12 @@ module wk_seq #(
             busy   <= 1'b0;
             served <= 1'b0;
             count  <= '0;
-            pon    <= 1'b0;
             track  <= 1'b0;
             det    <= 1'b0;
             valid  <= 1'b0;
         end else if (start) begin
             busy  <= 1'b1;
             count <= '0;
-            pon   <= 1'b1;
             track <= 1'b1;
         end else if (busy) begin
             count <= count + 1'b1;
@@ -73,22 +75,30 @@ module wk_seq #(
             if (finish) begin
                 busy   <= 1'b0;
                 served <= 1'b1;
-                pon    <= 1'b0;
                 det    <= din;
                 valid  <= 1'b1;
             end
         end
     end
 
-    // vg driver: parked after reset, on with pon and one cycle after it
+    // power, and the vg driver one cycle longer
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             park <= PARK_BITS'(PARK_CYCLES);
+            pon  <= 1'b0;
             vgen <= 1'b0;
         end else begin
             if (park != '0) park <= park - 1'b1;
-            vgen <= (park != '0) || pon_next || pon;
+            pon  <= pon_next;
+            vgen <= vgen_next;
         end
+    end
+
+    // kick-cancelling plates: rise with pon, fall with vgen, so that a wake
+    // that starts straight out of the park fires them too
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) cancel <= 1'b0;
+        else          cancel <= pon_next || (cancel && vgen_next);
     end
 
     // strobe rises half a cycle after track falls and falls with pon

@@ -5,9 +5,11 @@ XPI AB A VDDD VDDD sg13_hv_pmos w=6u l=0.45u $ 3x, pmos is weak at 1.08 v
 XNI AB A VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * current-limited latch
-* each side has its own limiter, so the rising side starts from a charged source node
-XPL1 L1 VBP VDDA VDDA sg13_hv_pmos w=20u l=2u $ two vbp units, 20 ua
-XPL2 L2 VBP VDDA VDDA sg13_hv_pmos w=20u l=2u
+* The limiters' gates sit at VSS and not on a bias line, so the shifter works as soon as
+* both supplies are up. The pull-down still wins at ss, -40 C, VDDA 3.6 V, VDDD 1.08 V.
+* VBP stays a pin for the block benches and is not used.
+XPL1 L1 VSS VDDA VDDA sg13_hv_pmos w=1.5u l=2u
+XPL2 L2 VSS VDDA VDDA sg13_hv_pmos w=1.5u l=2u
 XP1 N1 N2 L1 VDDA sg13_hv_pmos w=2u l=0.45u $ small, the limiter sets the current
 XP2 N2 N1 L2 VDDA sg13_hv_pmos w=2u l=0.45u
 XN1 N1 A VSS VSS sg13_hv_nmos w=4u l=0.45u $ 150 ua at ss, -40 c, 1.08 v

@@ -1,0 +1,53 @@
+Wacten power-up from both supplies at zero, a wake asked inside the park, then a wake at 30 mVppd
+.include spice/wacten.spice
+.include benches/sequencer.inc
+.include benches/fixture.inc
+
+* VDDD rises first and VDDA is valid at 150 ns, RST_N is released at 175.5 ns (benches/ramp.inc).
+* EN rises inside the park, so the first decision starts on the park's last cycle, the least
+* time after valid supplies. The second wake follows a 400 ns sleep.
+.param first=2705.5n second=3305.5n
+VEN en_src 0 PWL(0 0
++ {first} 0 {first+0.1n} {vddd} {first+200n} {vddd} {first+200.1n} 0
++ {second} 0 {second+0.1n} {vddd} {second+130n} {vddd} {second+130.1n} 0)
+VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 0.1 {first+220n} 0.1 {first+221n} 0
++ {second-30n} 0 {second-29n} 0.03 {second+150n} 0.03 {second+151n} 0)
+VCLK clk_src 0 PULSE(0 {vddd} 2.5n 100p 100p 4.9n 10n 350)
+
+.control
+save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.xref.vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep)
++ v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held) v(vdda) v(vddd)
+tran 0.1n 3500n 0 20n uic
+
+let en = v(en)
+let valid = v(valid)
+let det = v(det)
+let track = v(track)
+let amp = v(amp)
+let vg = v(xdut.vg)
+let vg_error = v(xdut.vg) - v(xdut.xbias.xref.vgref)
+let gate_cm_diff = (v(xdut.gp_main) + v(xdut.gn_main) - v(xdut.gp_rep) - v(xdut.gn_rep))/2
+set wr_singlescale
+set wr_vecnames
+wrdata power_up.txt en valid det track amp vg vg_error gate_cm_diff
+
+* held envelope minus held threshold as each hold opens
+let half = 0.5*v(vddd)[length(v(vddd))-1]
+let hold_100 = 0
+let hold_30 = 0
+meas tran hold_100 when v(track)=$&half fall=1
+meas tran hold_30 when v(track)=$&half fall=2
+let at_100 = hold_100 + 1n
+let at_30 = hold_30 + 1n
+let held = v(xdut.env_held) - v(xdut.thr_held)
+let held_100 = -1
+let held_30 = -1
+meas tran held_100 find held at=$&at_100
+meas tran held_30 find held at=$&at_30
+let hold_diff_100_mv = held_100*1e3
+let hold_diff_30_mv = held_30*1e3
+echo "hold_diff_100_mv = $&hold_diff_100_mv"
+echo "hold_diff_30_mv = $&hold_diff_30_mv"
+
+.endc
+.end
