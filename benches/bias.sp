@@ -2,7 +2,7 @@ Wacten bias settling at c6, wakes after 300 ns and 20 us sleeps against a 2 us w
 .include spice/wacten.spice
 .include benches/ramp.inc
 
-XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen cancel trim3 trim2 trim1 trim0 dout wacten
+XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
 
 * quiet input
 VRX rx 0 1.2
@@ -21,7 +21,6 @@ XBT0 trim0 trim0_src vddd 0 sg13g2_buf_1
 
 * The first wake starts once the supplies are valid and lasts 2 us, and the reference wake
 * stays on to the end. Sleeps of 300 ns and 20 us precede the two wakes that are judged.
-* CANCEL is VGEN here, since no wake starts inside a park.
 .param w0=200n w1=2.5u w2=22.58u wr=22.96u edge=100p
 VPON pon_src 0 PWL(0 0
 + {w0} 0 {w0+edge} {vddd} {w1-300n} {vddd} {w1-300n+edge} 0
@@ -44,7 +43,6 @@ VSTROBE strobe_src 0 PWL(0 0
 + {w2+65n} 0 {w2+65n+edge} {vddd} {w2+80n} {vddd} {w2+80n+edge} 0)
 XBPON pon pon_src vddd 0 sg13g2_buf_1
 XBVGEN vgen vgen_src vddd 0 sg13g2_buf_1
-XBCANCEL cancel vgen_src vddd 0 sg13g2_buf_1
 XBTRACK track track_src vddd 0 sg13g2_buf_1
 XBSTROBE strobe strobe_src vddd 0 sg13g2_buf_1
 

@@ -1,8 +1,8 @@
 .include benches/ramp.inc
 
 * ip with its sequencer
-XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen cancel trim3 trim2 trim1 trim0 dout wacten
-XSEQ vddd 0 clk rst_n en dout pon track strobe vgen cancel det valid wk_sequencer
+XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
+XSEQ vddd 0 clk rst_n en dout pon track strobe vgen det valid wk_sequencer
 
 * clock, enable and trim through kit buffers; the deck drives clk_src, en_src and amp
 XBCLK clk clk_src vddd 0 sg13g2_buf_1

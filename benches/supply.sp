@@ -12,7 +12,7 @@ VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 0.1 {first+150n} 0.1 {first+151n} 0
 .control
 save v(en) v(valid) v(vddd) i(vdda)
 tran 0.1n 5000n 0 20n uic
-let half = v(vddd)[0]/2
+let half = v(vddd)[length(v(vddd))-1]/2
 meas tran t_enable when v(en)=$&half rise=1
 meas tran t_valid when v(valid)=$&half rise=1
 meas tran active avg i(vdda) from=$&t_enable to=$&t_valid

@@ -13,7 +13,6 @@ module wk_seq #(
     output logic track,
     output logic strobe,
     output logic vgen,
-    output logic cancel,
     output logic det,
     output logic valid
 );
@@ -92,13 +91,6 @@ module wk_seq #(
             pon  <= pon_next;
             vgen <= vgen_next;
         end
-    end
-
-    // kick-cancelling plates: rise with pon, fall with vgen, so that a wake
-    // that starts straight out of the park fires them too
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) cancel <= 1'b0;
-        else          cancel <= pon_next || (cancel && vgen_next);
     end
 
     // strobe rises half a cycle after track falls and falls with pon

@@ -1,11 +1,10 @@
-.subckt wacten VDDA VDDD VSS RXP RXN IBIAS PON TRACK STROBE VGEN CANCEL TRIM3 TRIM2 TRIM1 TRIM0 DOUT
+.subckt wacten VDDA VDDD VSS RXP RXN IBIAS PON TRACK STROBE VGEN TRIM3 TRIM2 TRIM1 TRIM0 DOUT
 
-* level shifters up, their vbp pin unused
+* level shifters up
 XUP_PON VDDA VDDD VSS VSS PON pon_h pon_hb wk_lsup
 XUP_TRACK VDDA VDDD VSS VSS TRACK track_h track_hb wk_lsup
 XUP_STROBE VDDA VDDD VSS VSS STROBE strobe_h strobe_hb wk_lsup
 XUP_VGEN VDDA VDDD VSS VSS VGEN vgen_h vgen_hb wk_lsup
-XUP_CANCEL VDDA VDDD VSS VSS CANCEL cancel_h cancel_hb wk_lsup
 XUP_TRIM3 VDDA VDDD VSS VSS TRIM3 trim3_h trim3_hb wk_lsup
 XUP_TRIM2 VDDA VDDD VSS VSS TRIM2 trim2_h trim2_hb wk_lsup
 XUP_TRIM1 VDDA VDDD VSS VSS TRIM1 trim1_h trim1_hb wk_lsup
@@ -13,13 +12,6 @@ XUP_TRIM0 VDDA VDDD VSS VSS TRIM0 trim0_h trim0_hb wk_lsup
 
 * bias
 XBIAS VDDA VSS IBIAS vbn vbp vcn vcp vcasc vg pon_h pon_hb vgen_h vgen_hb wk_bias
-
-* power-up kick cancellation
-* The blocks' switches push VBN and VBP up and VCASC down as they power up, and
-* these plates put the charge back. CANCEL rises with PON and falls with VGEN.
-XQBN cancel_hb IBIAS cap_cmim w=5.1u l=5.1u $ 39 ff, set at typical
-XQBP cancel_hb vbp cap_cmim w=7.5u l=7.5u $ 84 ff
-XQCA cancel_h vcasc cap_cmim w=9.5u l=9.5u $ 135 ff
 
 * gate networks, main and replica
 XIN_MAIN RXP RXN gp_main gn_main vg vg VSS wk_input
@@ -63,7 +55,5 @@ Cw_strobe_h strobe_h VSS 5f
 Cw_strobe_hb strobe_hb VSS 5f
 Cw_vgen_h vgen_h VSS 5f
 Cw_vgen_hb vgen_hb VSS 5f
-Cw_cancel_h cancel_h VSS 5f
-Cw_cancel_hb cancel_hb VSS 5f
 Cw_dec_h dec_h VSS 5f
 .ends wacten

@@ -4,9 +4,15 @@
 XNREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u
 XTBN VBN VDDA IBIAS VSS sg13_hv_nmos w=1u l=0.45u $ always on, carries no dc current
 
-* In power-down the line switches open and each line holds its charge on the gates it
-* feeds, with no keep-alive to pull it off. The blocks' switches kick a line as they power
-* down and kick it back as they power up, so a held line returns to its operating value.
+* power-up kick cancellation
+* The blocks' switches push VBN and VBP up and VCASC down as they power up, and these
+* plates put the charge back. A wake asked for in the park starts with PON already high.
+XQBN VGENB IBIAS cap_cmim w=5.1u l=5.1u $ 39 ff, set at typical
+XQBP VGENB VBP cap_cmim w=7.5u l=7.5u $ 84 ff
+XQCA VGEN VCASC cap_cmim w=9.5u l=9.5u $ 135 ff
+
+* The lines have no keep-alive. In power-down each holds its charge on the gates that
+* it feeds, so the kick that the blocks give it at power-up undoes the one at power-down.
 
 * vbp diode, two units for a fast line
 XPBPA dbp VBP VDDA VDDA sg13_hv_pmos w=10u l=2u

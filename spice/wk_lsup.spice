@@ -5,10 +5,9 @@ XPI AB A VDDD VDDD sg13_hv_pmos w=6u l=0.45u $ 3x, pmos is weak at 1.08 v
 XNI AB A VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * current-limited latch
-* The limiters' gates sit at VSS and not on a bias line, so the shifter works as soon as
-* both supplies are up. The pull-down still wins at ss, -40 C, VDDA 3.6 V, VDDD 1.08 V.
-* VBP stays a pin for the block benches and is not used.
-XPL1 L1 VSS VDDA VDDA sg13_hv_pmos w=1.5u l=2u
+* The limiters are gated from VSS, not from a bias line, so that the shifters work as
+* soon as both supplies are up. The VBP pin is left unconnected inside.
+XPL1 L1 VSS VDDA VDDA sg13_hv_pmos w=1.5u l=2u $ pull-down still wins at ss, -40 c, 3.6 v, 1.08 v
 XPL2 L2 VSS VDDA VDDA sg13_hv_pmos w=1.5u l=2u
 XP1 N1 N2 L1 VDDA sg13_hv_pmos w=2u l=0.45u $ small, the limiter sets the current
 XP2 N2 N1 L2 VDDA sg13_hv_pmos w=2u l=0.45u

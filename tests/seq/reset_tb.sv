@@ -6,7 +6,7 @@ module reset_tb;
     logic rst_n = 1'b1;
     logic en = 1'bx;
     logic din = 1'bx;
-    logic pon, track, strobe, vgen, cancel, det, valid;
+    logic pon, track, strobe, vgen, det, valid;
     int   unknown = 0;
     int   checks = 0;
 
@@ -15,12 +15,12 @@ module reset_tb;
     always #5 clk = ~clk;
 
     task automatic look(string when);
-        logic [6:0] outputs;
-        outputs = {pon, track, strobe, vgen, cancel, det, valid};
+        logic [5:0] outputs;
+        outputs = {pon, track, strobe, vgen, det, valid};
         checks++;
         if ($isunknown(outputs)) begin
             unknown++;
-            $display("unknown output %b (pon track strobe vgen cancel det valid) %s at %0t", outputs, when, $time);
+            $display("unknown output %b (pon track strobe vgen det valid) %s at %0t", outputs, when, $time);
         end
     endtask
 
@@ -53,7 +53,7 @@ module reset_tb;
         repeat (7) @(posedge clk);
         #2 rst_n = 1'b0;
         #1 look("reset asserted mid-sequence");
-        if (pon || track || strobe || vgen || cancel || det || valid) begin
+        if (pon || track || strobe || vgen || det || valid) begin
             unknown++;
             $display("outputs not cleared by reset at %0t", $time);
         end
