@@ -11,9 +11,6 @@ XQBN VGENB IBIAS cap_cmim w=5.1u l=5.1u $ 39 ff, set at typical
 XQBP VGENB VBP cap_cmim w=7.5u l=7.5u $ 84 ff
 XQCA VGEN VCASC cap_cmim w=9.5u l=9.5u $ 135 ff
 
-* The lines have no keep-alive. In power-down each holds its charge on the gates that
-* it feeds, so the kick that the blocks give it at power-up undoes the one at power-down.
-
 * vbp diode, two units for a fast line
 XPBPA dbp VBP VDDA VDDA sg13_hv_pmos w=10u l=2u
 XPBPB dbp VBP VDDA VDDA sg13_hv_pmos w=10u l=2u
@@ -39,6 +36,16 @@ XWCN scn PONB VDDA VDDA sg13_hv_pmos w=5u l=0.45u
 XPCN dcn VBP scn VDDA sg13_hv_pmos w=5u l=2u
 XNCN dcn VCN VSS VSS sg13_hv_nmos w=0.42u l=2u $ drops 0.35 V on a unit sink
 XLCN dcn PON VCN VSS sg13_hv_nmos w=2u l=0.45u
+
+* keep-alive diodes, about 1/200 of the main density
+XKBP VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=44u
+XKBPS VBP VBN VSS VSS sg13_hv_nmos w=1u l=100u $ about 45 nA
+XKCP VCP VCP VDDA VDDA sg13_hv_pmos w=0.15u l=40u
+XKCPS VCP VBN VSS VSS sg13_hv_nmos w=1u l=100u
+XKCA VCASC VCASC VDDA VDDA sg13_hv_pmos w=0.15u l=40u
+XKCAS VCASC VBN VSS VSS sg13_hv_nmos w=1u l=100u
+XKCNS VCN VBP VDDA VDDA sg13_hv_pmos w=1u l=44u
+XKCN VCN VCN VSS VSS sg13_hv_nmos w=0.15u l=150u
 
 * vg reference and its keep-alive
 XREF VDDA VSS VBN VCP VGEN VGENB VG VIN wk_vgref
