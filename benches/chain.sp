@@ -2,10 +2,10 @@ Wacten whole chain, first wake from discharged hold nodes, short and long sleeps
 .include spice/wacten.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.include benches/start.inc
 
 * wakes: enable rises 3 ns after a clock edge and stays high 130 ns, then sleeps of 300 ns or 20 us
-* the first wake waits for the sequencer's park time after reset
+* supplies rise from zero (benches/ramp.inc), so the first wake starts from discharged hold nodes,
+* and it is asked for inside the park and starts on the park's last cycle
 .param w1=2768n
 .param w2={w1+430n}
 .param w3={w2+430n}
@@ -40,12 +40,9 @@ VCLK4 clk_4 clk_3 PULSE(0 {vddd} {w4-13.5n} 1n 1n 4n 10n 18)
 VCLK5 clk_5 clk_4 PULSE(0 {vddd} {w5-13.5n} 1n 1n 4n 10n 18)
 VCLK6 clk_src clk_5 PULSE(0 {vddd} {w6-13.5n} 1n 1n 4n 10n 18)
 
-* hold nodes start discharged
-.ic v(xdut.env_held)=0 v(xdut.thr_held)=0
-
 .control
 save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.xref.vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep) v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held)
-tran 0.1n 44568n 0 20n
+tran 0.1n 44568n 0 20n uic
 let en = v(en)
 let valid = v(valid)
 let det = v(det)

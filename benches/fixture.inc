@@ -1,18 +1,13 @@
-* supplies and reference
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
-IBIAS 0 ibias 10u
+.include benches/ramp.inc
 
 * ip with its sequencer
 XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
 XSEQ vddd 0 clk rst_n en dout pon track strobe vgen det valid wk_sequencer
 
 * The clock reaches only the cosimulated sequencer, so it comes through 50 ohm without a kit
-* buffer, whose edges cost two thirds of the chain's run time. Reset, enable and trim go through
-* kit buffers. The deck drives clk_src, en_src and amp.
+* buffer, whose edges cost two thirds of the chain's run time. Enable and trim go through kit
+* buffers. The deck drives clk_src, en_src and amp.
 RCLK clk_src clk 50
-VRST rst_src 0 PWL(0 0 25.4n 0 25.6n {vddd})
-XBRST rst_n rst_src vddd 0 sg13g2_buf_1
 XBEN en en_src vddd 0 sg13g2_buf_1
 VT3 trim3_src 0 {vddd}
 VT2 trim2_src 0 0

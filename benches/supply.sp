@@ -2,18 +2,17 @@ Wacten supply current, one wake at 100 mVppd then 2 us of power-down
 .include spice/wacten.spice
 .include benches/sequencer.inc
 .include benches/fixture.inc
-.include benches/start.inc
 
 * one wake after the park time, the clock stopping after VALID is cleared
 .param first=2765.5n
-VCLK clk_src 0 PULSE(0 {vddd} 2.5n 100p 100p 4.9n 10n 293)
+VCLK clk_src 0 PULSE(0 {vddd} 2.05n 1n 1n 4n 10n 293)
 VEN en_src 0 PWL(0 0 {first} 0 {first+0.1n} {vddd} {first+130n} {vddd} {first+130.1n} 0)
 VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 0.1 {first+150n} 0.1 {first+151n} 0)
 
 .control
 save v(en) v(valid) v(vddd) i(vdda)
-tran 0.1n 5000n 0 20n
-let half = v(vddd)[0]/2
+tran 0.1n 5000n 0 20n uic
+let half = v(vddd)[length(v(vddd))-1]/2
 meas tran t_enable when v(en)=$&half rise=1
 meas tran t_valid when v(valid)=$&half rise=1
 meas tran active avg i(vdda) from=$&t_enable to=$&t_valid

@@ -75,7 +75,7 @@ module seq_tb;
         repeat (3) after_rise();
         expect_outputs(6'b000000, "reset, clocked");
 
-        // wake asked during park starts when park ends
+        // the park powers the analog part, and a wake asked during it starts on its last cycle
         @(negedge clk) rst_n = 1'b1;
         din = 1'b1;
         begin : park_wake
@@ -91,20 +91,21 @@ module seq_tb;
                 failures++;
                 $display("FAIL vgen did not rise after reset");
             end
+            expect_outputs(6'b100100, "park");
             set_enable(1'b1);
-            while (!pon && vgen_edges < PARK + 10) begin
+            while (!track && vgen_edges < PARK + 10) begin
                 after_rise();
                 vgen_edges++;
-                if (!vgen) begin
+                if (!(pon && vgen) || strobe) begin
                     failures++;
-                    $display("FAIL vgen dropped during park at %0t", $time);
+                    $display("FAIL pon or vgen dropped, or strobe rose, during park at %0t", $time);
                 end
             end
             checks++;
-            // enable rose one edge into park, so the wake waits PARK - 1 edges more
-            if (vgen_edges != PARK - 1) begin
+            // enable rose one edge into park, and the wake starts on the last park cycle
+            if (vgen_edges != PARK - 2) begin
                 failures++;
-                $display("FAIL wake started %0d edges after the request, expected %0d", vgen_edges, PARK - 1);
+                $display("FAIL wake started %0d edges after the request, expected %0d", vgen_edges, PARK - 2);
             end
             expect_outputs(6'b110100, "park wake c0");
             repeat (8) after_rise();
@@ -151,8 +152,10 @@ module seq_tb;
         #1 expect_outputs(6'b000000, "second reset");
         @(negedge clk) rst_n = 1'b1;
         repeat (3) after_rise();
-        expect_outputs(6'b000100, "second park");
-        repeat (PARK + 2) after_rise();
+        expect_outputs(6'b100100, "second park");
+        repeat (PARK - 1) after_rise();
+        expect_outputs(6'b000100, "second park, vg driver one cycle longer");
+        after_rise();
         expect_outputs(6'b000000, "second park over");
 
         $display("checks = %0d", checks);
