@@ -1,5 +1,13 @@
 rectifier step at 100 mVppd, 200 MHz
 
+* The default start finds no operating point at slow. These seeds are the
+* converged slow state, written against vdd where a node hangs from it.
+.nodeset v(ibias)=0.99 v(vbn)=0.99 v(vbp)={vdd-1.11} v(vcasc)={vdd-1.45} v(vcn)=1.22 v(vcp)={vdd-1.45}
+.nodeset v(vg)={vdd-0.71} v(xbias.vin)=1.30 v(xbias.xref.vgref)={vdd-0.71} v(xbias.xref.din)=1.29 v(xbias.xref.s3)=1.28 v(xbias.xref.drep)={vdd-0.31}
+.nodeset v(xbias.xref.srep)={vdd-0.01} v(xbias.xdrv.x)={vdd-1.11} v(xbias.xdrv.xb)={vdd-1.11} v(xbias.xdrv.xm)={vdd-1.08} v(xbias.xdrv.s1)={vdd-1.21} v(xbias.xdrv.s4)={vdd-1.17}
+.nodeset v(xbias.xdrv.sb)={vdd-1.17} v(env)=1.7 v(envq)=1.7 v(xrect.d)={vdd-0.31} v(xrect.x)={vdd-1.12} v(xrect.s)={vdd-0.01}
+.nodeset v(xrect.k)=0.01 v(xrectq.d)={vdd-0.31} v(xrectq.x)={vdd-1.12} v(xrectq.s)={vdd-0.01} v(xrectq.k)=0.01
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vss vss 0 0
