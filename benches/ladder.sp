@@ -1,14 +1,17 @@
 threshold ladder over all trim codes against the 100 mVppd step
-.include benches/ladder_start.inc
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* The deck starts from zero with the supplies ramping in 100 ns and every block
+* on, because ngspice finds no operating point at slow. Everything below is
+* shifted by the microsecond that the bias lines need to settle after the ramp.
+.param tstart=1u
+vdda vdda 0 pwl(0 0 100n {vdd})
+vddd vddd 0 pwl(0 0 100n {vddd})
 vss vss 0 0
 iref vdda ibias 10u
 
-* wakes every 200 ns from 200 ns, 80 ns long, vg driver held 10 ns longer
-vpon pon_s 0 pulse({vddd} 0 80n 0.2n 0.2n 120n 200n)
-vvgen vgen_s 0 pulse({vddd} 0 90n 0.2n 0.2n 110n 200n)
+* wakes every 200 ns from t0 + 200 ns, 80 ns long, vg driver held 10 ns longer
+vpon pon_s 0 pulse({vddd} 0 {tstart+80n} 0.2n 0.2n 120n 200n)
+vvgen vgen_s 0 pulse({vddd} 0 {tstart+90n} 0.2n 0.2n 110n 200n)
 xbpon pon_b pon_s vddd vss sg13g2_buf_1
 xbvgen vgen_b vgen_s vddd vss sg13g2_buf_1
 xlpon vdda vddd vss vbp pon_b pon ponb wk_lsup
@@ -19,10 +22,10 @@ rtrack track_s track 200
 rtrackb trackb_s trackb 200
 
 * trim 1000 for the first wake, then codes 0 to 15, set in each sleep
-vt3 t3_s 0 pwl(0 {vddd} 300n {vddd} 300.2n 0 1900n 0 1900.2n {vddd})
-vt2 t2_s 0 pulse(0 {vddd} 1100n 0.2n 0.2n 800n 1600n)
-vt1 t1_s 0 pulse(0 {vddd} 700n 0.2n 0.2n 400n 800n)
-vt0 t0_s 0 pulse(0 {vddd} 500n 0.2n 0.2n 200n 400n)
+vt3 t3_s 0 pwl(0 {vddd} {tstart+300n} {vddd} {tstart+300.2n} 0 {tstart+1900n} 0 {tstart+1900.2n} {vddd})
+vt2 t2_s 0 pulse(0 {vddd} {tstart+1100n} 0.2n 0.2n 800n 1600n)
+vt1 t1_s 0 pulse(0 {vddd} {tstart+700n} 0.2n 0.2n 400n 800n)
+vt0 t0_s 0 pulse(0 {vddd} {tstart+500n} 0.2n 0.2n 200n 400n)
 xbt3 t3_b t3_s vddd vss sg13g2_buf_1
 xbt2 t2_b t2_s vddd vss sg13g2_buf_1
 xbt1 t1_b t1_s vddd vss sg13g2_buf_1
@@ -37,10 +40,10 @@ xbias vdda vss ibias vbn vbp vcn vcp vcasc vg pon ponb vgen vgenb wk_bias
 * 100 mVppd burst through 50 ohm a side, first wake only
 vcm cm 0 0.975
 vcmn cmn 0 1.025
-vsp1 sp1 cm pulse(0 0.05 100n 375p 375p 2.125n 5n)
-vsp2 sp sp1 pulse(0 -0.05 280n 375p 375p 2.125n 5n)
-vsn1 sn1 cmn pulse(0 -0.05 100n 375p 375p 2.125n 5n)
-vsn2 sn sn1 pulse(0 0.05 280n 375p 375p 2.125n 5n)
+vsp1 sp1 cm pulse(0 0.05 {tstart+100n} 375p 375p 2.125n 5n)
+vsp2 sp sp1 pulse(0 -0.05 {tstart+280n} 375p 375p 2.125n 5n)
+vsn1 sn1 cmn pulse(0 -0.05 {tstart+100n} 375p 375p 2.125n 5n)
+vsn2 sn sn1 pulse(0 0.05 {tstart+280n} 375p 375p 2.125n 5n)
 rsp sp rxp 50
 rsn sn rxn 50
 vq q 0 1
@@ -69,18 +72,18 @@ xrectr vdda vss gpr gnr thr vcasc vbn pon ponb wk_rect
 xotar vdda vss thr folr folr vbn vbp vcn vcp pon ponb wk_ota
 xholdr vdda vss folr heldr track trackb wk_hold
 
-.save v(env) v(envq) v(thr) i(vtp) i(vtn) v(gpq) v(gnq) v(gpr) v(gnr)
-.tran 50p 3500n 0 0.25n
+.save v(vbn) v(vg) v(env) v(envq) v(thr) i(vtp) i(vtn) v(gpq) v(gnq) v(gpr) v(gnr)
+.tran 50p 4500n 0 0.25n uic
 
 .control
 run
-meas tran env_b find v(env) at=260n
-meas tran env_q find v(envq) at=260n
-meas tran thr_m find v(thr) at=260n
-meas tran gpq_m find v(gpq) at=260n
-meas tran gnq_m find v(gnq) at=260n
-meas tran gpr_m find v(gpr) at=260n
-meas tran gnr_m find v(gnr) at=260n
+meas tran env_b find v(env) at=1260n
+meas tran env_q find v(envq) at=1260n
+meas tran thr_m find v(thr) at=1260n
+meas tran gpq_m find v(gpq) at=1260n
+meas tran gnq_m find v(gnq) at=1260n
+meas tran gpr_m find v(gpr) at=1260n
+meas tran gnr_m find v(gnr) at=1260n
 let gate_cm_diff_mv = 500*(gpr_m + gnr_m - gpq_m - gnq_m)
 let step = env_b - env_q
 let thr_mid_pct = 100*(thr_m - env_q)/step
@@ -91,7 +94,7 @@ let last = -1000
 let swmax = 0
 let k = 0
 while k < 16
-  let tc6 = 460e-9 + 200e-9*k
+  let tc6 = 1460e-9 + 200e-9*k
   meas tran thr_k find v(thr) at=$&tc6
   meas tran envq_k find v(envq) at=$&tc6
   meas tran itp_k find i(vtp) at=$&tc6

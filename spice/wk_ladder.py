@@ -7,12 +7,9 @@ SHEET = 260.0
 CONTACT = 35.0
 WIDTH = 20.0
 
-# the share of the step seen at the end of the track window, against the settled share
-SCALE = 0.98
-
 # codes 0 to 15 cover 15% to 62% of the step, and a tap sits at the square root of its share
 shares = [0.15 + code * 0.03125 for code in range(16)]
-resistance = [20e-3 * math.sqrt(share) * SCALE / CURRENT for share in shares]
+resistance = [20e-3 * math.sqrt(share) / CURRENT for share in shares]
 segments = [resistance[0]] + [resistance[k] - resistance[k - 1] for k in range(1, 16)]
 
 
@@ -33,7 +30,7 @@ lines += [f"XN{unit} L15 VBN SN VSS sg13_hv_nmos w=4u l=2u" for unit in range(1,
 lines += [
     "",
     "* Each tap sits at the square root of its share of the step above or below VG,",
-    "* from 15% at code 0 in steps of 3.125%, scaled to the share seen at the end of the track window.",
+    "* from 15% at code 0 in steps of 3.125%.",
 ]
 for side, name in (("U", "upper"), ("L", "lower")):
     lines.append(f"* {name} string")
