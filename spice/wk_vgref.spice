@@ -39,7 +39,7 @@ XP3S13 din VIN VGREF VGREF sg13_hv_pmos w=8u l=2u
 XP3S14 din VIN VGREF VGREF sg13_hv_pmos w=8u l=2u
 XP3S15 din VIN VGREF VGREF sg13_hv_pmos w=8u l=2u
 XP3S16 din VIN VGREF VGREF sg13_hv_pmos w=8u l=2u
-XL3 din VGENB VIN VDDA sg13_hv_pmos w=2u l=0.45u
+XL3 din VGENB VIN VDDA sg13_hv_pmos w=16u l=0.45u $ closes the diode within a nanosecond of VGEN
 XW3 din VGEN s3 VSS sg13_hv_nmos w=16u l=0.45u
 XN3S1 s3 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
 XN3S2 s3 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u

@@ -1,0 +1,72 @@
+Wacten offset at the latch inputs against the 100 mVppd step
+.include spice/wacten.spice
+* The deck starts from zero with the supplies ramping in 100 ns and the IP on,
+* because ngspice finds no operating point for the whole top at slow. The bias
+* lines settle within the first microsecond.
+VDDA vdda 0 PWL(0 0 100n {vdd})
+VDDD vddd 0 PWL(0 0 100n {vddd})
+IBIAS 0 ibias 10u
+
+XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
+
+* trim at midscale
+VT3 trim3_src 0 {vddd}
+VT2 trim2_src 0 0
+VT1 trim1_src 0 0
+VT0 trim0_src 0 0
+XBT3 trim3 trim3_src vddd 0 sg13g2_buf_1
+XBT2 trim2 trim2_src vddd 0 sg13g2_buf_1
+XBT1 trim1 trim1_src vddd 0 sg13g2_buf_1
+XBT0 trim0 trim0_src vddd 0 sg13g2_buf_1
+
+* 200 MHz burst with 300 ps edges (10 to 90%), v(amp) in volts peak-to-peak differential, 50 ohm a side
+BSRCP srcp 0 V = 1.2 + 0.25*v(amp)*tanh(5.8283*sin(2*pi*200e6*time))
+BSRCN srcn 0 V = 1.2 - 0.25*v(amp)*tanh(5.8283*sin(2*pi*200e6*time))
+RSRCP srcp rxp 50
+RSRCN srcn rxn 50
+
+* on from the ramp to 1 us, then two wakes after equal 220 ns sleeps, the
+* first with no input and the second with a 100 mVppd burst
+.param w1=1300n w2=1600n edge=100p
+VAMP amp 0 PWL(0 0 {w2-30n} 0 {w2-29n} 0.1 {w2+100n} 0.1 {w2+101n} 0)
+VPON pon_src 0 PWL(0 {vddd} {w1-300n} {vddd} {w1-300n+edge} 0
++ {w1} 0 {w1+edge} {vddd} {w1+80n} {vddd} {w1+80n+edge} 0
++ {w2} 0 {w2+edge} {vddd} {w2+80n} {vddd} {w2+80n+edge} 0)
+VVGEN vgen_src 0 PWL(0 {vddd} {w1-290n} {vddd} {w1-290n+edge} 0
++ {w1} 0 {w1+edge} {vddd} {w1+90n} {vddd} {w1+90n+edge} 0
++ {w2} 0 {w2+edge} {vddd} {w2+90n} {vddd} {w2+90n+edge} 0)
+VTRACK track_src 0 PWL(0 {vddd} {w1-320n} {vddd} {w1-320n+edge} 0
++ {w1} 0 {w1+edge} {vddd} {w1+60n} {vddd} {w1+60n+edge} 0
++ {w2} 0 {w2+edge} {vddd} {w2+60n} {vddd} {w2+60n+edge} 0)
+VSTROBE strobe_src 0 PWL(0 0
++ {w1+65n} 0 {w1+65n+edge} {vddd} {w1+80n} {vddd} {w1+80n+edge} 0
++ {w2+65n} 0 {w2+65n+edge} {vddd} {w2+80n} {vddd} {w2+80n+edge} 0)
+XBPON pon pon_src vddd 0 sg13g2_buf_1
+XBVGEN vgen vgen_src vddd 0 sg13g2_buf_1
+XBTRACK track track_src vddd 0 sg13g2_buf_1
+XBSTROBE strobe strobe_src vddd 0 sg13g2_buf_1
+
+.control
+save v(xdut.env_held) v(xdut.thr_held)
+tran 0.1n 1690n 0 5n uic
+
+* held nodes 4.5 ns after the hold edge, before the strobe
+let held_quiet = 1e3
+let thr_quiet = 1e3
+let held_burst = -1e3
+meas tran held_quiet find v(xdut.env_held) at=1364.5n
+meas tran thr_quiet find v(xdut.thr_held) at=1364.5n
+meas tran held_burst find v(xdut.env_held) at=1664.5n
+let offset_mv = (held_quiet - thr_quiet)*1e3
+let step_mv = (held_burst - held_quiet)*1e3
+let offset_pct = 100*offset_mv/step_mv
+echo "offset_mv = $&offset_mv"
+echo "step_mv = $&step_mv"
+* a step that is not positive leaves the figure out, so that the row fails
+if step_mv > 0
+  echo "offset_pct = $&offset_pct"
+else
+  echo "no step with the burst, offset_pct not measured"
+end
+.endc
+.end
