@@ -1,5 +1,5 @@
 # wk_rect: ENV idle at slow set by VG at c6, not by R_D
 
-At slow the rect bench gave ENV at c6 of 1.00 V with the first reference and 0.59 V with the new one (`signoff sim signoff/wacten.toml rect --corner slow`, schematic), while the operating point of the same deck before the sleep gives 1.85 V and 1.80 V. The static level therefore moves little over the corners (1.66 V typical, 1.80 V slow, 1.57 V fast with the new reference).
+At slow the rect bench gave ENV at c6 of 1.00 V with the first reference, while the operating point of the same deck before the sleep gave 1.85 V (`signoff sim signoff/wacten.toml rect --corner slow`, schematic). The static level moves little over the corners (1.66 V typical, 1.80 V slow, 1.57 V fast with the reference built from arrays), so the low value at slow is not R_D's spread against a fixed current.
 
-The low value comes from VG. After VGEN rises the driver lifts VG about 20 mV above VGREF within 20 ns, and VG then falls back on the driver's sinks over more than 100 ns. At c6 the main gates are still 11 to 18 mV above their settled value, so the pair carries far less current. VGREF and VIN settle within a few nanoseconds of the wake, and VBN sits 10 to 15 mV low over the window. The row env_idle_level cannot be met at slow until VG is settled at c6 (design review R13).
+It comes from VG. After VGEN rises the driver lifts VG above VGREF, and VG then falls back on the driver's sinks over more than 100 ns, while VBN sits 10 to 15 mV low over the window. At c6 the main gates were still 5 to 18 mV above their settled value, so the pair carried far less current. With the wider diode switch in the reference (see "wk_vgref: level shift slow to close after the reference grew") ENV at c6 is 1.29 V at slow, and 1.13 to 1.42 V in the nine of 10 mismatch samples that ran (`signoff sim signoff/wacten.toml rect --corner slow --samples 10`), still below the 1.45 V floor. The row env_idle_level cannot be met at slow until VG is settled at c6 (design review R13).
