@@ -14,8 +14,8 @@ vpon pon_s 0 pulse({vddd} 0 {tstart+80n} 0.2n 0.2n 120n 200n)
 vvgen vgen_s 0 pulse({vddd} 0 {tstart+90n} 0.2n 0.2n 110n 200n)
 xbpon pon_b pon_s vddd vss sg13g2_buf_1
 xbvgen vgen_b vgen_s vddd vss sg13g2_buf_1
-xlpon vdda vddd vss vbp pon_b pon ponb wk_lsup
-xlvgen vdda vddd vss vbp vgen_b vgen vgenb wk_lsup
+xlpon vdda vddd vss pon_b pon ponb wk_lsup
+xlvgen vdda vddd vss vgen_b vgen vgenb wk_lsup
 vtrack track_s 0 {vdd}
 vtrackb trackb_s 0 0
 rtrack track_s track 200
@@ -30,10 +30,10 @@ xbt3 t3_b t3_s vddd vss sg13g2_buf_1
 xbt2 t2_b t2_s vddd vss sg13g2_buf_1
 xbt1 t1_b t1_s vddd vss sg13g2_buf_1
 xbt0 t0_b t0_s vddd vss sg13g2_buf_1
-xlt3 vdda vddd vss vbp t3_b trim3 trim3b wk_lsup
-xlt2 vdda vddd vss vbp t2_b trim2 trim2b wk_lsup
-xlt1 vdda vddd vss vbp t1_b trim1 trim1b wk_lsup
-xlt0 vdda vddd vss vbp t0_b trim0 trim0b wk_lsup
+xlt3 vdda vddd vss t3_b trim3 trim3b wk_lsup
+xlt2 vdda vddd vss t2_b trim2 trim2b wk_lsup
+xlt1 vdda vddd vss t1_b trim1 trim1b wk_lsup
+xlt0 vdda vddd vss t0_b trim0 trim0b wk_lsup
 
 xbias vdda vss ibias vbn vbp vcn vcp vcasc vg pon ponb vgen vgenb wk_bias
 

@@ -14,11 +14,11 @@ VHD halfd 0 {vddd/2}
 VTRK trksrc 0 PWL(0 {vddd} 20n {vddd} 20.15n 0 40n 0 40.15n {vddd} 60n {vddd} 60.15n 0)
 RTRK trksrc trkin 50
 XTRKBUF trka trkin vddd 0 sg13g2_buf_1
-XTRKUP vdda vddd 0 vbp trka track trackb wk_lsup
+XTRKUP vdda vddd 0 trka track trackb wk_lsup
 VSTB stbsrc 0 PWL(0 0 25n 0 25.15n {vddd} 35n {vddd} 35.15n 0 65n 0 65.15n {vddd} 75n {vddd} 75.15n 0)
 RSTB stbsrc stbin 50
 XSTBBUF stba stbin vddd 0 sg13g2_buf_1
-XSTBUP vdda vddd 0 vbp stba strobe strobeb wk_lsup
+XSTBUP vdda vddd 0 stba strobe strobeb wk_lsup
 Cw_trka trka 0 3f
 Cw_stba stba 0 3f
 

@@ -1,10 +1,8 @@
 wk_lsup delay and switching with chain loads
 
-* supplies and bias
+* supplies
 VA vdda 0 {vdd}
 VD vddd 0 {vddd}
-IREF vdda ibias 10u
-XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc vg vdda 0 vdda 0 wk_bias
 
 * thresholds as nodes so that .control can read them
 VHA halfa 0 {vdd/2}
@@ -17,9 +15,9 @@ RIN src in 50
 XDRV a in vddd 0 sg13g2_buf_1
 Cw_a a 0 3f
 
-* static current read at the ground pin, where slow drift of vbp does not show
+* static current read at the ground pin
 VSDUT vss_dut 0 0
-XDUT vdda vddd vss_dut vbp a y yb wk_lsup
+XDUT vdda vddd vss_dut a y yb wk_lsup
 
 * power-switch gates, nmos on y and pmos on yb
 XLN1 0 y 0 0 sg13_hv_nmos w=25u l=0.45u

@@ -18,8 +18,8 @@ vpon pon_s 0 pwl(0 {vddd} 80n {vddd} 80.2n 0 200n 0 200.2n {vddd})
 vvgen vgen_s 0 pwl(0 {vddd} 90n {vddd} 90.2n 0 200n 0 200.2n {vddd})
 xbpon pon_b pon_s vddd vss sg13g2_buf_1
 xbvgen vgen_b vgen_s vddd vss sg13g2_buf_1
-xlpon vdda vddd vss vbp pon_b pon ponb wk_lsup
-xlvgen vdda vddd vss vbp vgen_b vgen vgenb wk_lsup
+xlpon vdda vddd vss pon_b pon ponb wk_lsup
+xlvgen vdda vddd vss vgen_b vgen vgenb wk_lsup
 vtrack track_s 0 {vdd}
 vtrackb trackb_s 0 0
 rtrack track_s track 200

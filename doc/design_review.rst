@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
 reviewed a second time later by reading the plan and the requirements. Each finding below is a case that
 fails on the first plan, worked by hand calculation. No limit was eased. Findings R1 to R9 come from the
-first review and R10 to R12 from the second.
+first review and R10 to R12 from the second. R13 to R21 come from a third review of the chain as first
+built, made by reading its netlists, benches and notes, with two of its figures checked on the rect
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -117,4 +119,88 @@ replica gates recovered their differential with 25 to 30 ns and reached only 83%
 put THR at 25% of the step where the taps were set for 42%. With the plates on the taps a tap step
 reaches the gates at once. The price is that the replica gates now follow a moving VG within a few
 nanoseconds while the main gates follow it with 15 ns, so VG must be still during the track window.
-This change has had no independent review yet.
+The third review below (R13) covers this change.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The replica's plates sit on the ladder taps, so a VG move reaches the replica gates at once and
+       the main gates through R_b with 15 ns. With VG still settling 80 to 100 ns after its driver turns
+       on, main minus replica gate common mode at c6 is 1.85 mV at fast and 7.67 mV at slow, which the
+       rectifier turns into 0.6 to 3 steps of ENV.
+     - serious
+     - Open. The driver turns on at reset and stays on through the park, but after a 20 us sleep VG
+       still moves at c6. Track cycles are allowed for this and have not been added.
+     - bias: gate_common_mode; chain: gate_cm_diff_mv and vg_err_mv at the hold of every wake
+   * - R14
+     - By hand, sigma of ENV minus THR is 21.6 mV at typical (steering sink 13.7, squaring pairs 13.0,
+       ladder sources 6.9, follower mirrors 7.5, latch 1.9), 2.2 sigma at fast for the 30 mVppd case.
+     - serious
+     - The steering sink is 16 instances, 640 um2 in strong inversion. The follower mirror and its
+       cascodes are 8 instances a side (follower offset sigma 5.6 mV before, 1.1 to 1.2 mV after). The
+       ladder's current sources are unchanged.
+     - offset: offset_sigma over 10 samples at every corner; ota_dc: offset_mv with samples
+   * - R15
+     - VG is set by a single 2.5 um2 sink, and R_D's corner spread acts against a fixed current, so ENV
+       idles at 1.00 V at slow and spreads from 1.25 to 2.17 V over 10 samples at typical, below the
+       followers' 1.4 V floor in low samples.
+     - serious
+     - The VG reference is half a rectifier with 16 copies of the driver's sense device and sink, and
+       R_D is trimmed for ENV near 1.7 V. The spread at typical fell to 1.55 to 1.92 V. Most of what is
+       left comes from the VG driver's own devices, and the low slow level is VG still moving at c6
+       (R13). A loop that holds a replica's ENV at a target is not built.
+     - rect: env_idle_level and env_max_level over 10 samples at every corner
+   * - R16
+     - About 1,400 um2 of PMOS gate drags VBP to VDDA as it ramps, and only a 45 nA keep-alive pulls it
+       down, while every wk_lsup pulls up through a limiter on VBP. PON cannot rise for 40 to 140 us
+       and the first decision is taken from the latch's power-up state.
+     - serious
+     - The shifters' limiters are gated from VSS, so no shifter waits for a bias line. RST_N is held
+       low until VDDA and VDDD are valid, and from its release the sequencer holds PON and VGEN high
+       through a park of 258 cycles, so every line settles with its load. The first decision can start
+       2.6 us after valid supplies.
+     - power_up: start_up_100 and start_up_30 at every corner
+   * - R17
+     - The plates ride on VGEN, which is already high when EN arrives in the park, so they do not fire
+       at that PON edge and VG is 12 to 16 mV low at c6.
+     - serious
+     - With PON held through the park, a wake asked for in the park starts on its last cycle with no
+       PON edge at all, and the plates' edges fall on the park's own. A separate plate output was built
+       and removed, because it equalled VGEN in every sequence once the park holds PON.
+     - power_up: a wake asked for inside the park; tests/seq: PON and VGEN through the park
+   * - R18
+     - The chain and ladder decks find no operating point at slow, so slow gives no decision.
+     - serious
+     - Every whole-top deck starts from both supplies at zero with uic (chain, supply, power_up,
+       overload, bias, ladder, offset), so none solves an operating point.
+     - every row of those decks at typical, slow and fast
+   * - R19
+     - ota_loop tied the replica's plates to ground while the design ties them to the ladder taps.
+     - moderate
+     - The VG driver copy in ota_loop is loaded by the main network on the source, the ladder at
+       midscale and the replica network on its taps, in an AC pass of its own. Its margin at slow fell
+       from 59.8 to 44.6 degrees with the true load.
+     - ota_loop: pm_vg_deg within phase_margin at every corner
+   * - R20
+     - SCALE = 0.98 in the ladder's generator corrected a settling shortfall that the plate change had
+       removed.
+     - moderate
+     - SCALE is removed. Midscale still reads about 59% at typical because VG moves at c6 (R13).
+     - ladder: threshold_midscale at every corner
+   * - R21
+     - One chain run took 9.3 CPU minutes against the 150 s of R9.
+     - moderate
+     - Half the timepoints sat in the park, 48 to a clock cycle, behind a kit buffer on a clock that
+       only reaches the sequencer's bridge. The clock now comes through 50 ohm with 1 ns edges and each
+       burst ends 10 ns after the hold opens.
+     - the chain's run time, recorded in the README

@@ -1,14 +1,14 @@
 .subckt wacten VDDA VDDD VSS RXP RXN IBIAS PON TRACK STROBE VGEN TRIM3 TRIM2 TRIM1 TRIM0 DOUT
 
 * level shifters up
-XUP_PON VDDA VDDD VSS VSS PON pon_h pon_hb wk_lsup
-XUP_TRACK VDDA VDDD VSS VSS TRACK track_h track_hb wk_lsup
-XUP_STROBE VDDA VDDD VSS VSS STROBE strobe_h strobe_hb wk_lsup
-XUP_VGEN VDDA VDDD VSS VSS VGEN vgen_h vgen_hb wk_lsup
-XUP_TRIM3 VDDA VDDD VSS VSS TRIM3 trim3_h trim3_hb wk_lsup
-XUP_TRIM2 VDDA VDDD VSS VSS TRIM2 trim2_h trim2_hb wk_lsup
-XUP_TRIM1 VDDA VDDD VSS VSS TRIM1 trim1_h trim1_hb wk_lsup
-XUP_TRIM0 VDDA VDDD VSS VSS TRIM0 trim0_h trim0_hb wk_lsup
+XUP_PON VDDA VDDD VSS PON pon_h pon_hb wk_lsup
+XUP_TRACK VDDA VDDD VSS TRACK track_h track_hb wk_lsup
+XUP_STROBE VDDA VDDD VSS STROBE strobe_h strobe_hb wk_lsup
+XUP_VGEN VDDA VDDD VSS VGEN vgen_h vgen_hb wk_lsup
+XUP_TRIM3 VDDA VDDD VSS TRIM3 trim3_h trim3_hb wk_lsup
+XUP_TRIM2 VDDA VDDD VSS TRIM2 trim2_h trim2_hb wk_lsup
+XUP_TRIM1 VDDA VDDD VSS TRIM1 trim1_h trim1_hb wk_lsup
+XUP_TRIM0 VDDA VDDD VSS TRIM0 trim0_h trim0_hb wk_lsup
 
 * bias
 XBIAS VDDA VSS IBIAS vbn vbp vcn vcp vcasc vg pon_h pon_hb vgen_h vgen_hb wk_bias

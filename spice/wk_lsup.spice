@@ -1,4 +1,4 @@
-.subckt wk_lsup VDDA VDDD VSS VBP A Y YB
+.subckt wk_lsup VDDA VDDD VSS A Y YB
 
 * input complement on vddd
 XPI AB A VDDD VDDD sg13_hv_pmos w=6u l=0.45u $ 3x, pmos is weak at 1.08 v
@@ -6,7 +6,7 @@ XNI AB A VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * current-limited latch
 * The limiters are gated from VSS, not from a bias line, so that the shifters work as
-* soon as both supplies are up. The VBP pin is left unconnected inside.
+* soon as both supplies are up.
 XPL1 L1 VSS VDDA VDDA sg13_hv_pmos w=1.5u l=2u $ pull-down still wins at ss, -40 c, 3.6 v, 1.08 v
 XPL2 L2 VSS VDDA VDDA sg13_hv_pmos w=1.5u l=2u
 XP1 N1 N2 L1 VDDA sg13_hv_pmos w=2u l=0.45u $ small, the limiter sets the current

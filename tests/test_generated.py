@@ -8,8 +8,6 @@ ROOT = Path(__file__).resolve().parents[1]
 
 GENERATED = [
     (["spice/wk_ladder.py"], "spice/wk_ladder.spice"),
-    (["benches/start.py", "xdut"], "benches/start.inc"),
-    (["benches/start.py"], "benches/ladder_start.inc"),
 ]
 
 
