@@ -45,28 +45,13 @@ XC X VCASC D VDDA sg13_hv_pmos w=100u l=1u ng=10
 XSD ENV PONB X VDDA sg13_hv_pmos w=20u l=0.45u ng=2 $ about 20 mv at 100 ua
 
 * load
-XRD1 ENV R1 VSS rppd w=2u l=56.6u $ 29 kohm in four, env idles near 1.65 v
-XRD2 R1 R2 VSS rppd w=2u l=56.6u
-XRD3 R2 R3 VSS rppd w=2u l=56.6u
-XRD4 R3 VSS VSS rppd w=2u l=56.6u
+XRD1 ENV R1 VSS rppd w=2u l=58u $ 29 kohm in four, r_d i_sum 2.9 v
+XRD2 R1 R2 VSS rppd w=2u l=58u
+XRD3 R2 R3 VSS rppd w=2u l=58u
+XRD4 R3 VSS VSS rppd w=2u l=58u
 
-* steering sink, 16 units of 40 um2 at the VBN overdrive, about 53 ua
-XK1 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK2 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK3 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK4 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK5 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK6 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK7 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK8 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK9 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK10 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK11 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK12 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK13 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK14 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK15 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
-XK16 ENV VBN K VSS sg13_hv_nmos w=5u l=8u
+* steering sink, 4.5 VBN units, 45 ua
+XK ENV VBN K VSS sg13_hv_nmos w=18u l=2u
 XKS K PON VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * The drains fall about 0.35 V at power-up and pull both gates down through
@@ -80,7 +65,7 @@ XCR ENV VSS cap_cmim w=8u l=8u $ 0.1 pf, tau about 5 ns
 Cw_s S VSS 10f
 Cw_d D VSS 10f
 Cw_x X VSS 5f
-Cw_k K VSS 5f
+Cw_k K VSS 2f
 Cw_r1 R1 VSS 2f
 Cw_r2 R2 VSS 2f
 Cw_r3 R3 VSS 2f

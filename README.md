@@ -62,7 +62,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs the unit tests, builds the cosimulated sequencer, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. `make` runs the whole chain at the typical corner and prints the decisions and the wake-up time.
+`make check` runs the unit tests, builds the cosimulated sequencer and the drawn blocks' GDS, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. `make` runs the whole chain at the typical corner and prints the decisions and the wake-up time. `make crossings` runs each block's shortest bench at the crossings outside the three corners (signoff/crossings/wacten_crossings.toml, which CI does not run) into build/crossings/.
 
 ## Tools
 
@@ -73,9 +73,18 @@ make check
 | Icarus Verilog 13 | the sequencer inside ngspice (d_cosim with ivlng), and its logic tests |
 | IHP SG13G2 PDK under PDK_ROOT | sg13_hv devices, rppd, rhigh, cap_cmim and sg13g2_stdcell |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | the measurements that benches call, and their tests |
+| KLayout with the kit's PCells | the layout scripts in layout/ and the layout image |
 
 The limits are a copy of the locked file in the project's shared folder (`rsync -rl --exclude pending ../shared/lock/ .`), checked by `signoff lock`.
 
+## Power-up
+
+VDDD and VDDA may rise in either order. RST_N must be held low until both supplies are valid. From the release of RST_N the sequencer holds PON and VGEN high for a park of 258 clock cycles, so that every bias line and VG settle with their loads on, and a wake asked for in that time starts on the park's last cycle. The first decision therefore starts 2.6 us after valid supplies at the earliest, which the power_up bench checks with supplies ramped from zero.
+
 ## Simulation notes
 
-Every deck runs with `method=gear reltol=1e-4 rshunt=1e12`. The shunt (1 pA/V on every node) gives the nodes behind open switches in power-down a DC path, which adds a few nA at most to the power-down current. XSPICE lowers the transient tolerance of the whole circuit to 1 when any code model is present, so `set xtrtol=7` restores SPICE's default. The chain and supply decks clock the sequencer only around each wake and give the transient a 20 ns maximum step, because the sleeps carry no edges. Decks that hold the whole top seed the operating point from benches/start.inc, without which ngspice finds no operating point at slow.
+Every deck runs with `method=gear reltol=1e-4 rshunt=1e12`. The shunt (1 pA/V on every node) gives the nodes behind open switches in power-down a DC path, which adds a few nA at most to the power-down current. XSPICE lowers the transient tolerance of the whole circuit to 1 when any code model is present, so `set xtrtol=7` restores SPICE's default.
+
+Every deck that holds the whole top starts from both supplies at zero (benches/ramp.inc, `tran ... uic`), releases RST_N once they are valid and lets the sequencer's park settle the bias, so no deck depends on a Newton start for its operating point. The clock reaches only the cosimulated sequencer's bridge, so it is fed through 50 ohm with 1 ns edges and no kit buffer; the chain clocks the sequencer only around each wake and gives the transient a 20 ns maximum step, because the sleeps carry no edges. A clock made in the logic domain would be cheaper, but the Icarus shim cannot step back when the analog solver rejects a step after a clock event, and the time reversal it then reports voids the run.
+
+The drawn blocks (wk_ota, wk_hold) are placed from the kit's PCells by the KLayout scripts in layout/, which `make layout` runs into build/gds/. Their configurations of kind analog (signoff/wk_ota.toml, signoff/wk_hold.toml) check DRC and LVS and simulate the extracted netlists; the whole-chain configuration still simulates their schematics.
