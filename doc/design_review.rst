@@ -146,19 +146,20 @@ Third review
      - By hand, sigma of ENV minus THR is 21.6 mV at typical (steering sink 13.7, squaring pairs 13.0,
        ladder sources 6.9, follower mirrors 7.5, latch 1.9), 2.2 sigma at fast for the 30 mVppd case.
      - serious
-     - The steering sink is 16 instances, 640 um2 in strong inversion. The follower mirror and its
-       cascodes are 8 instances a side (follower offset sigma 5.6 mV before, 1.1 to 1.2 mV after). The
-       ladder's current sources are unchanged.
+     - Partly open. The follower mirror and its cascodes are 8 instances a side (follower offset sigma
+       5.6 mV before, 1.1 to 1.2 mV after). A steering sink of 16 instances, 640 um2, loaded VBN so much
+       that detection failed at typical, so the single sink stays until it has a gate line of its own.
+       The ladder's current sources are unchanged.
      - offset: offset_sigma over 10 samples at every corner; ota_dc: offset_mv with samples
    * - R15
      - VG is set by a single 2.5 um2 sink, and R_D's corner spread acts against a fixed current, so ENV
        idles at 1.00 V at slow and spreads from 1.25 to 2.17 V over 10 samples at typical, below the
        followers' 1.4 V floor in low samples.
      - serious
-     - The VG reference is half a rectifier with 16 copies of the driver's sense device and sink, and
-       R_D is trimmed for ENV near 1.7 V. The spread at typical fell to 1.55 to 1.92 V. Most of what is
-       left comes from the VG driver's own devices, and the low slow level is VG still moving at c6
-       (R13). A loop that holds a replica's ENV at a target is not built.
+     - Open. A VG reference of 16 copies of the driver's sense device and sink cut the spread at
+       typical to 1.55 to 1.92 V, but it was tried only with the arrayed sink of R14 and went back with
+       it. Most of the spread comes from the VG driver's own devices, and the low slow level is VG still
+       moving at c6 (R13). A loop that holds a replica's ENV at a target is not built.
      - rect: env_idle_level and env_max_level over 10 samples at every corner
    * - R16
      - About 1,400 um2 of PMOS gate drags VBP to VDDA as it ramps, and only a 45 nA keep-alive pulls it
