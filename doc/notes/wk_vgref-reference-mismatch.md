@@ -14,3 +14,5 @@ Operating points of the rect bench at typical, each with mismatch left on in one
 | wk_rect | 9 mV |
 
 The driver copies VIN onto VG through six 16 um2 sense devices on six 2.5 um2 sinks, and VG minus VIN carries their whole mismatch (1.9 mV sigma). Inside the reference the level shift turns a sink current error into a VSG error at about 15 per volt, which is why the sinks still weigh 64 mV although there are 16 of them. Larger sinks cannot be used alone, because a sink of another geometry tracks the driver's sinks only to 9% at slow, which is a 5 mV VG error. A lower spread needs the driver's sense devices and sinks built from arrays, with the reference's units matching them, or a loop that senses a replica pair on the driven VG.
+
+The arrayed reference and sink were later taken out again, because together they lost detection in the whole chain at typical and fast (see "wk_rect: arrayed steering sink loads VBN"). The netlists now hold the single-unit reference and the single sink.
