@@ -79,7 +79,7 @@ XP1D xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
 XP1E xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
 XP1F xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
 * the sense device is cut from x while off, or it would feed vg from the pull-up
-XL1 xm VGENB x VDDA sg13_hv_pmos w=8u l=0.45u
+XL1 xm VGENB x VDDA sg13_hv_pmos w=4u l=0.45u $ small, its drain loads x
 XU1 x VGEN VDDA VDDA sg13_hv_pmos w=2u l=0.45u $ holds the pass device off
 XW1 x VGEN s1 VSS sg13_hv_nmos w=4u l=0.45u
 XN1A s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u $ six 3.125 uA sinks
@@ -90,8 +90,8 @@ XN1E s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
 XN1F s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
 XP2 OUT x VDDA VDDA sg13_hv_pmos w=8u l=0.5u $ pass device
 
-* x is held to about 40 kohm by a scaled copy of the pass device, so that the load and not x sets the loop pole
-XRX x xb VSS rhigh w=0.5u l=15u
+* x is held to about 10 kohm by a scaled copy of the pass device, so that its pole stays well above the crossing
+XRX x xb VSS rhigh w=0.5u l=3.5u
 XPB xb xb VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ pass device density, 2.5 uA
 XWB xb VGEN sb VSS sg13_hv_nmos w=1u l=0.45u
 XNB sb VBN VSS VSS sg13_hv_nmos w=1u l=2u
