@@ -27,27 +27,9 @@ let amp = v(amp)
 let vg = v(xdut.vg)
 let vg_error = v(xdut.vg) - v(xdut.xbias.xref.vgref)
 let gate_cm_diff = (v(xdut.gp_main) + v(xdut.gn_main) - v(xdut.gp_rep) - v(xdut.gn_rep))/2
+let margin = v(xdut.env_held) - v(xdut.thr_held)
 set wr_singlescale
 set wr_vecnames
-wrdata power_up.txt en valid det track amp vg vg_error gate_cm_diff
-
-* held envelope minus held threshold as each hold opens
-let half = 0.5*v(vddd)[length(v(vddd))-1]
-let hold_100 = 0
-let hold_30 = 0
-meas tran hold_100 when v(track)=$&half fall=1
-meas tran hold_30 when v(track)=$&half fall=2
-let at_100 = hold_100 + 1n
-let at_30 = hold_30 + 1n
-let held = v(xdut.env_held) - v(xdut.thr_held)
-let held_100 = -1
-let held_30 = -1
-meas tran held_100 find held at=$&at_100
-meas tran held_30 find held at=$&at_30
-let hold_diff_100_mv = held_100*1e3
-let hold_diff_30_mv = held_30*1e3
-echo "hold_diff_100_mv = $&hold_diff_100_mv"
-echo "hold_diff_30_mv = $&hold_diff_30_mv"
-
+wrdata power_up.txt en valid det track amp vg vg_error gate_cm_diff margin
 .endc
 .end

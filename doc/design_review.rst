@@ -190,7 +190,8 @@ Third review
      - moderate
      - The VG driver copy in ota_loop is loaded by the main network on the source, the ladder at
        midscale and the replica network on its taps, in an AC pass of its own. Its margin at slow fell
-       from 59.8 to 44.6 degrees with the true load.
+       from 59.8 to 44.6 degrees with the true load, and a lower impedance at the pass device's gate
+       brought it back to 64.3 degrees.
      - ota_loop: pm_vg_deg within phase_margin at every corner
    * - R20
      - SCALE = 0.98 in the ladder's generator corrected a settling shortfall that the plate change had
