@@ -12,4 +12,4 @@ With the driver compensated for the built load (see "wk_bias: VG driver compensa
 | slow | 8.0 mV low | 2.12 mV | +47.5 mV | asserted |
 | fast | 6.0 mV low | 4.87 mV | +16.9 mV | asserted |
 
-At fast the error at the hold follows the driver's input VIN, which starts a wake 44 to 77 mV off its driven level because its keep-alive does not park it, and recovers with a time constant of about 35 ns (scratch run of the bias testbench at fast). A driver loop alone cannot remove this. The candidates are a park that leaves VGREF out of the charge sharing and a keep-alive that parks VIN at its driven level, both in the VG reference, and more track cycles.
+At fast the error at the hold follows the driver's input VIN, which starts a wake 44 to 77 mV off its driven level because its keep-alive does not park it, and recovers with a time constant of about 30 ns (scratch run of the bias testbench at fast). A driver loop alone cannot remove this. The candidates are a park that leaves VGREF out of the charge sharing and a keep-alive that parks VIN at its driven level, both in the VG reference, and more track cycles.
