@@ -15,43 +15,62 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. Each was measured by `signoff run signoff/wacten.toml` within `bash .ci/run` in a clean clone, on commit 6bb1aa9 and again, with the same figures, on commit bcc2fa9 (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. Rows that the specification states on the extracted core stand on the schematic until the layout exists.
+Every figure below comes from the schematic: wk_ota and wk_hold are drawn, but the whole-chain configuration still simulates their schematics. Unless a row says otherwise, each was measured by `signoff run signoff/wacten.toml` within `bash .ci/run` in a clean clone of commit 77de8a7 with an empty HOME (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. That run predates one fix to the power_up deck, whose figures come from `signoff sim signoff/wacten.toml power_up --corner CORNER` on commit e2d6aaf.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Detect at 100 mVppd, nominal | asserted | asserted | no operating point | asserted | unmet at slow |
-| Detect at 30 mVppd, nominal | low | low | no operating point | low | unmet at slow |
-| Detect at 100 mVppd, 10 mismatch samples | all asserted | 10 of 10 | 5 of 6 that ran | 10 of 10 | unmet at slow |
-| Detect at 30 mVppd, 10 mismatch samples | all low | 10 of 10 | 5 of 6 that ran | 7 of 10 | unmet at slow and fast |
-| Wake-up, EN to VALID | 250 ns or less | 87.4 ns | no operating point | 87.3 ns | unmet at slow |
-| Wake-up at slow (stretch) | 100 ns or less | | no operating point | | not measured (87.4 ns in the slow samples that ran) |
-| Rectifier step at 100 mVppd | 120 mV or more | 234 mV | 288 mV | 169 mV | met |
-| Follower error, 1.4 to 2.2 V output | 5 mV or less | | 0.62 mV | | met |
-| Unity-gain phase margin, worst loop | 55 degrees or more | 58.6 | 59.7 | 56.3 | met |
-| Active VDDA current, EN to VALID | 1.2 mA or less | 650 uA | | | met |
-| Power-down VDDA current after 2 us | 1 uA or less | | | 0.27 uA | met |
+| Detect at 100 mVppd, nominal | asserted | asserted | asserted | asserted | met |
+| Detect at 30 mVppd, nominal | low | low | low | low | met |
+| Detect at 100 mVppd, 10 mismatch samples | all asserted | 10 of 10 | 10 of 10 | 10 of 10 | met |
+| Detect at 30 mVppd, 10 mismatch samples | all low | 10 of 10 | 6 of 10 | 8 of 10 | unmet at slow and fast |
+| Wake-up, EN to VALID | 250 ns or less | 87.7 ns | 87.7 ns | 87.7 ns | met |
+| Wake-up at slow (stretch) | 100 ns or less | | 87.7 ns | | met |
+| First wake after power-up, 100 mVppd | asserted | asserted | asserted | asserted | met (power_up run) |
+| The wake after it, 30 mVppd | low | low | low | low | met (power_up run) |
+| Rectifier step at 100 mVppd | 120 mV or more | 234 mV | 299 mV | 169 mV | met |
+| Follower error, 1.4 to 2.2 V output | 5 mV or less | | 0.53 mV | | met |
+| Unity-gain phase margin, worst loop | 55 degrees or more | 74.3 | 64.3 | 71.9 | met |
+| Active VDDA current, EN to VALID | 1.2 mA or less | 649 uA | | | met |
+| Power-down VDDA current after 2 us | 1 uA or less | | | 0.28 uA | met |
 | Model against transistors, wake-up | within 15% | | | | not built |
 | Detect at 60 mVppd after trim (stretch) | asserted | | | | not built |
 | Sequencer outputs unknown after reset (Icarus) | none | 0 | | | met |
 | Sequencer bench, route and slack | | | | | not built |
 
+Held ENV minus THR at the hold instant, nominal, for the worst wake of each kind, with the sigma of the 30 mVppd figure over the 10 samples of the same run:
+
+| Corner | 100 mVppd | 30 mVppd | Sigma over samples | 30 mVppd margin in sigma |
+|---|---|---|---|---|
+| typical | +111 mV | -84 mV | 30 mV | 2.8 |
+| slow | +114 mV | -29 mV | 54 mV | 0.5 |
+| fast | +97 mV | -28 mV | 30 mV | 0.9 |
+
 The project's own rows hold the budgets of the architecture and the cases of the design review.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Bias lines at c6 against a 2 us wake (R8) | 1 mV or less | 15.6 mV | 59.0 mV | 32.8 mV | unmet |
-| Main minus replica gate common mode at c6 (R1) | 0.1 mV or less | 0.23 mV | 7.67 mV | 1.85 mV | unmet |
-| Highest ENV at 100 mVppd (R2) | 2.3 V or less | | 2.15 V | | met |
-| Threshold at trim 1000 | 32 to 48% of the step | 63.4% | no operating point | 62.3% | unmet |
-| Threshold span, trim 0000 and 1111 | 20% or less, 60% or more | 27.8%, 76.7% | no operating point | 25.2%, 69.5% | unmet |
-| Threshold monotonic over the 16 codes (R4) | yes | yes | no operating point | yes | unmet at slow |
-| wk_lsup delay | 3 ns or less | 1.81 ns | 2.37 ns | 1.68 ns | met |
-| wk_lsup at slow with VDDA 3.6 V (R7) | switches, 3 ns or less | | 2.38 ns | | met |
+| Bias lines at c6 against a 2 us wake (R8) | 1 mV or less | 35.7 mV | 52.2 mV | 41.8 mV | unmet |
+| Main minus replica gate common mode at c6 (R1, R13) | 0.1 mV or less | 0.29 mV | 5.79 mV | 1.30 mV | unmet |
+| Highest ENV at 100 mVppd (R2) | 2.3 V or less | | 2.11 V | | met |
+| ENV idle, 10 samples (R15) | 1.45 V or more | 1.22 to 2.19 V | 0.83 to 1.40 V | 1.33 to 2.19 V | unmet |
+| ENV at 100 mVppd, 10 samples (R15) | 2.2 V or less | 1.61 to 2.49 V | 1.52 to 2.43 V | 1.61 to 2.40 V | unmet |
+| Sigma of held ENV minus THR over the step, 10 samples (R14) | 6.7% or less | 9.2% | 11.5% | 11.2% | unmet |
+| Threshold at trim 1000 | 32 to 48% of the step | 64.2% | 52.1% | 62.4% | unmet |
+| Threshold span, trim 0000 and 1111 | 20% or less, 60% or more | 30.2%, 81.2% | 48.2%, 88.7% | 27.3%, 73.7% | unmet (low end) |
+| Threshold monotonic over the 16 codes (R4) | yes | yes | no | yes | unmet at slow |
+| VG at the hold after a 1 Vppd wake | 1 mV or less | 1.65 mV | 2.14 mV | 4.87 mV | unmet |
+| 30 mVppd wake after a 1 Vppd wake | low | low | asserted | asserted | unmet at slow and fast |
+| wk_lsup delay | 3 ns or less | 1.74 ns | 2.42 ns | 1.50 ns | met |
+| wk_lsup at slow with VDDA 3.6 V (R7) | switches, 3 ns or less | | 2.40 ns | | met |
 | Latch decision at 1 mV, worse sign (R5) | 3 ns or less | 1.86 ns | 1.83 ns | 1.94 ns | met |
 | wk_lsdn delay | 3 ns or less | 0.64 ns | 1.12 ns | 0.47 ns | met |
 | Sequencer bench in Icarus, aborts and park | no failure | 0 | | | met |
 
-The whole chain also reports, at c6 of each of its six wakes, the main minus replica gate common mode (0.43 mV worst at typical), the VG error against the bias generator's reference (0.86 mV) and the spread of VG over the wakes (0.71 mV). One chain run of 44.6 us took 9.3 CPU minutes at typical (`signoff sim signoff/wacten.toml chain --corner typical --samples 0` on the netlists of commit 7243955), against the 150 s that the architecture budgets, and the whole sign-off run took 29 minutes on 8 cores (1,717 s for the rows).
+The largest input the IP takes is 1 Vppd; the overload rows judge a 30 mVppd wake 300 ns after a wake at that input.
+
+The drawn blocks were judged by `signoff run signoff/wk_hold.toml` and `signoff/wk_ota.toml` in the same CI run. wk_hold passes DRC and LVS (1,081 um2), and its extracted layout gives a switch time constant of 0.39, 0.53 and 0.30 ns at typical, slow and fast (1 ns or less). wk_ota passes DRC and LVS (22,129 um2), and its extracted netlist, with wk_bias from the schematic in the same testbench, gives 65.8, 70.1 and 60.7 degrees of phase margin with the hold switch open (55 or more). signoff counts that row as schematic and leaves it open because wk_bias is not drawn.
+
+Run times in that CI run, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` took 37.7 minutes on 8 cores and 216 CPU minutes.
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
