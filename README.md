@@ -15,7 +15,7 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Results
 
-Every figure below comes from the schematic: wk_ota and wk_hold are drawn, but the whole-chain configuration still simulates their schematics. Unless a row says otherwise, each was measured by `signoff run signoff/wacten.toml` within `bash .ci/run` in a clean clone of commit 77de8a7 with an empty HOME (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. That run predates one fix to the power_up deck, whose figures come from `signoff sim signoff/wacten.toml power_up --corner CORNER` on commit e2d6aaf.
+Every figure below comes from the schematic: wk_ota and wk_hold are drawn, but the whole-chain configuration still simulates their schematics. Each was measured by `signoff run signoff/wacten.toml` within `bash .ci/run` in a clean clone of commit a821c08 with an empty HOME (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). That run ended SIGNOFF OPEN with exit 0, and an earlier whole run on commit 77de8a7 gave the same figures for every row that both measured. Mismatch rows use 10 samples with fixed seeds at each corner. The held margins of the power_up wakes come from `signoff sim signoff/wacten.toml power_up --corner CORNER` on commit e2d6aaf.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -25,8 +25,8 @@ Every figure below comes from the schematic: wk_ota and wk_hold are drawn, but t
 | Detect at 30 mVppd, 10 mismatch samples | all low | 10 of 10 | 6 of 10 | 8 of 10 | unmet at slow and fast |
 | Wake-up, EN to VALID | 250 ns or less | 87.7 ns | 87.7 ns | 87.7 ns | met |
 | Wake-up at slow (stretch) | 100 ns or less | | 87.7 ns | | met |
-| First wake after power-up, 100 mVppd | asserted | asserted | asserted | asserted | met (power_up run) |
-| The wake after it, 30 mVppd | low | low | low | low | met (power_up run) |
+| First wake after power-up, 100 mVppd | asserted | asserted (+129 mV) | asserted (+162 mV) | asserted (+97 mV) | met |
+| The wake after it, 30 mVppd | low | low (-91 mV) | low (-67 mV) | low (-68 mV) | met |
 | Rectifier step at 100 mVppd | 120 mV or more | 234 mV | 299 mV | 169 mV | met |
 | Follower error, 1.4 to 2.2 V output | 5 mV or less | | 0.53 mV | | met |
 | Unity-gain phase margin, worst loop | 55 degrees or more | 74.3 | 64.3 | 71.9 | met |
@@ -37,7 +37,7 @@ Every figure below comes from the schematic: wk_ota and wk_hold are drawn, but t
 | Sequencer outputs unknown after reset (Icarus) | none | 0 | | | met |
 | Sequencer bench, route and slack | | | | | not built |
 
-Held ENV minus THR at the hold instant, nominal, for the worst wake of each kind, with the sigma of the 30 mVppd figure over the 10 samples of the same run:
+Held ENV minus THR at the hold instant, nominal, for the worst wake of each kind, with the sigma of the 30 mVppd figure over the 10 samples of each corner, read from the same run's chain records by measure/wakeup.py:
 
 | Corner | 100 mVppd | 30 mVppd | Sigma over samples | 30 mVppd margin in sigma |
 |---|---|---|---|---|
@@ -68,9 +68,9 @@ The project's own rows hold the budgets of the architecture and the cases of the
 
 The largest input the IP takes is 1 Vppd; the overload rows judge a 30 mVppd wake 300 ns after a wake at that input.
 
-The drawn blocks were judged by `signoff run signoff/wk_hold.toml` and `signoff/wk_ota.toml` in the same CI run. wk_hold passes DRC and LVS (1,081 um2), and its extracted layout gives a switch time constant of 0.39, 0.53 and 0.30 ns at typical, slow and fast (1 ns or less). wk_ota passes DRC and LVS (22,129 um2), and its extracted netlist, with wk_bias from the schematic in the same testbench, gives 65.8, 70.1 and 60.7 degrees of phase margin with the hold switch open (55 or more). signoff counts that row as schematic and leaves it open because wk_bias is not drawn.
+The drawn blocks were judged by `signoff run signoff/wk_hold.toml` and `signoff/wk_ota.toml` in the same CI run on a821c08. wk_hold passes DRC and LVS (1,081 um2), and its extracted layout gives a switch time constant of 0.39, 0.53 and 0.30 ns at typical, slow and fast (1 ns or less). wk_ota passes DRC and LVS (22,129 um2), and its extracted netlist, with wk_bias from the schematic in the same testbench, gives 65.8, 70.1 and 60.7 degrees of phase margin with the hold switch open (55 or more). signoff counts that row as schematic and leaves it open because wk_bias is not drawn.
 
-Run times in that CI run, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` took 37.7 minutes on 8 cores and 216 CPU minutes.
+Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on a821c08 took 29.4 minutes on 8 cores and 226 CPU minutes.
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
