@@ -15,7 +15,7 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Results
 
-Every figure below comes from the schematic: wk_ota and wk_hold are drawn, but the whole-chain configuration still simulates their schematics. Each was measured by `signoff run signoff/wacten.toml` within `bash .ci/run` in a clean clone of commit a821c08 with an empty HOME (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). That run ended SIGNOFF OPEN with exit 0, and an earlier whole run on commit 77de8a7 gave the same figures for every row that both measured. Mismatch rows use 10 samples with fixed seeds at each corner. The held margins of the power_up wakes come from `signoff sim signoff/wacten.toml power_up --corner CORNER` on commit e2d6aaf.
+Every figure in the tables below comes from the schematic: wk_ota and wk_hold are drawn, but the whole-chain configuration still simulates their schematics. Each was measured by `signoff run signoff/wacten.toml` within `bash .ci/run` in a clean clone of commit a821c08 with an empty HOME (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). That run ended SIGNOFF OPEN with exit 0, and an earlier whole run on commit 77de8a7 gave the same figures for every row that both measured. Mismatch rows use 10 samples with fixed seeds at each corner. The held margins of the power_up wakes come from `signoff sim signoff/wacten.toml power_up --corner CORNER` on commit e2d6aaf.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
