@@ -4,20 +4,9 @@ Wacten bias settling at c6, wakes after 300 ns and 20 us sleeps against a 2 us w
 
 XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
 
-* quiet input
-VRX rx 0 1.2
-RRXP rx rxp 50
-RRXN rx rxn 50
-
-* trim at midscale
-VT3 trim3_src 0 {vddd}
-VT2 trim2_src 0 0
-VT1 trim1_src 0 0
-VT0 trim0_src 0 0
-XBT3 trim3 trim3_src vddd 0 sg13g2_buf_1
-XBT2 trim2 trim2_src vddd 0 sg13g2_buf_1
-XBT1 trim1 trim1_src vddd 0 sg13g2_buf_1
-XBT0 trim0 trim0_src vddd 0 sg13g2_buf_1
+* quiet input, trim at midscale
+VAMP amp 0 0
+.include benches/inputs.inc
 
 * The first wake starts once the supplies are valid and lasts 2 us, and the reference wake
 * stays on to the end. Sleeps of 300 ns and 20 us precede the two wakes that are judged.
