@@ -162,11 +162,13 @@ def tap_ring(block, x0, y0, x1, y1, net, kind="p"):
     name = "ptap1" if kind == "p" else "ntap1"
     width = 0.78 if kind == "p" else 1.0
     horizontal = block.pcell(name, w=f"{round(x1 - x0, 2)}u", l=f"{width}u")
-    vertical = block.pcell(name, w=f"{round(y1 - y0 - 2 * width, 2)}u", l=f"{width}u")
+    # the sides stop 0.4 um short of the top and bottom pieces, whose contacts would otherwise come closer
+    # than the contact space (Cnt.b) for some heights; metal1 joins them
+    vertical = block.pcell(name, w=f"{round(y1 - y0 - 2 * width - 0.8, 2)}u", l=f"{width}u")
     block.place(horizontal, x0, y0)
     block.place(horizontal, x0, y1 - width)
-    block.place(vertical, x0 + width, y0 + width, rotate=1)
-    block.place(vertical, x1, y0 + width, rotate=1)
+    block.place(vertical, x0 + width, y0 + width + 0.4, rotate=1)
+    block.place(vertical, x1, y0 + width + 0.4, rotate=1)
     edge = 0.09 if kind == "p" else 0.03
     for x_side in (x0, x1 - width):
         block.rect("metal1", x_side + edge, y0 + edge, x_side + width - edge, y1 - edge)

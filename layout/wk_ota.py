@@ -33,10 +33,11 @@ row = nmos.row(["VCN"], ["ma", "g", "mb", "OUT"])
 for side in "ABBAABBAABBAABBA":
     row.add(*(("ma", "VCN", "g") if side == "A" else ("mb", "VCN", "OUT")), 5, 1)
 
-# tail and power switches
-row = nmos.row(["VBN", "PON"], ["ts", "VSS", "tail", "ms"])
+# tail sources, and the power switches in a row of their own, so that no PON track runs beside VBN
+row = nmos.row(["VBN"], ["ts", "VSS"])
 for index in range(7):
     row.add("ts", "VBN", "VSS", 4, 2)
+row = nmos.row(["PON"], ["ts", "VSS", "tail", "ms"])
 for index in range(2):
     row.add("tail", "PON", "ts", 7, 0.45)
 for index in range(3):
@@ -55,10 +56,11 @@ for pattern in ("ABABABA", "BABABAB"):
         row.add(*(fold_a if side == "A" else fold_b), 10, 2)
     row.add(*supply, 10, 2)
 
-# folded cascodes and the power switch
-row = pmos.row(["PONB", "VCP"], ["ps", "VDDA", "g", "fa", "OUT", "fb"])
+# folded cascodes, and the power switches in a row of their own, so that no PONB track runs beside VCP
+row = pmos.row(["VCP"], ["g", "fa", "OUT", "fb"])
 row.add("g", "VCP", "fa", 12.5, 0.5)
 row.add("OUT", "VCP", "fb", 12.5, 0.5)
+row = pmos.row(["PONB"], ["ps", "VDDA"])
 for index in range(7):
     row.add("ps", "PONB", "VDDA", 20, 0.45)
 x2, y2 = pmos.plan()
