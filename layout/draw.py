@@ -105,13 +105,20 @@ class Channel:
             block.tap(net, y)
 
 
-def mos_geometry(w, l):
-    active = l + 0.68
+def mos_geometry(cell, layers):
+    """Where the PCell put its active, gate and contact strips; narrow devices get wider contact ends."""
+    def extent(name):
+        return pya.Region(cell.begin_shapes_rec(layers[name])).bbox()
+
+    active = extent("activ")
+    gate = extent("gatpoly")
+    strips = sorted(pya.Region(cell.begin_shapes_rec(layers["metal1"])).merged().each(), key=lambda shape: shape.bbox().left)
     return {
-        "active": active,
-        "left": 0.15,
-        "right": active - 0.15,
-        "gate": (0.34, 0.34 + l),
+        "active": active.width() / UM,
+        "top": active.top / UM,
+        "left": strips[0].bbox().center().x / UM,
+        "right": strips[-1].bbox().center().x / UM,
+        "gate": (gate.left / UM, gate.right / UM),
     }
 
 
@@ -129,23 +136,29 @@ class Row:
     def add(self, left, gate, right, w, l):
         self.devices.append((left, gate, right, w, l))
 
+    def cell(self, w, l):
+        return self.block.pcell("nmosHV" if self.kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=1)
+
+    def geometry(self, w, l):
+        return mos_geometry(self.cell(w, l), self.block.layers)
+
     def width(self):
-        return sum(mos_geometry(w, l)["active"] for *_, w, l in self.devices) + (len(self.devices) - 1) * self.gap
+        return sum(self.geometry(w, l)["active"] for *_, w, l in self.devices) + (len(self.devices) - 1) * self.gap
 
     def height(self):
-        return max(w for *_, w, l in self.devices)
+        return max(self.geometry(w, l)["top"] for *_, w, l in self.devices)
 
     def draw(self, sd_channel, gate_channel):
         block = self.block
         x = self.x0
         y = self.y0
         for left, gate, right, w, l in self.devices:
-            geometry = mos_geometry(w, l)
-            cell = block.pcell("nmosHV" if self.kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=1)
-            block.place(cell, x, y)
+            geometry = self.geometry(w, l)
+            block.place(self.cell(w, l), x, y)
+            top = geometry["top"]
             for net, x_strip in ((left, x + geometry["left"]), (right, x + geometry["right"])):
-                y_via = y + w + 0.3
-                block.rect("metal1", x_strip - 0.08, y + w - 0.1, x_strip + 0.08, y_via)
+                y_via = y + top + 0.3
+                block.rect("metal1", x_strip - 0.08, y + top - 0.1, x_strip + 0.08, y_via)
                 block.stub(net, x_strip, y_via, sd_channel)
             gate_x0, gate_x1 = x + geometry["gate"][0], x + geometry["gate"][1]
             x_gate = (gate_x0 + gate_x1) / 2
@@ -281,9 +294,9 @@ class Group:
         tap_ring(block, self.x0, self.y0, self.x1, self.y1, tie_net, "p" if self.kind == "n" else "n")
 
 
-def rppd(block, x0, y0, w, l, bottom_net, top_net):
-    """An upright rppd with each end brought to its trunk on metal3."""
-    cell = block.pcell("rppd", w=f"{w}u", l=f"{l}u")
+def rppd(block, x0, y0, w, l, bottom_net, top_net, kind="rppd"):
+    """An upright rppd or rhigh with each end brought to its trunk on metal3."""
+    cell = block.pcell(kind, w=f"{w}u", l=f"{l}u")
     block.place(cell, x0, y0)
     x = x0 + w / 2
     for net, y in ((bottom_net, y0 - 0.28), (top_net, y0 + l + 0.28)):
