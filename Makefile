@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/wk_seq.vvp
-DRAWN := wk_ota wk_hold
+DRAWN := wk_ota wk_hold wk_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
-LVS := $(DRAWN:%=build/lvs/%.spice)
+LVS := $(DRAWN:%=build/lvs/%.spice) build/lvs/wk_vgref.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -30,13 +30,17 @@ layout: $(GDS) $(LVS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	klayout -zz -r $<
 
+# wk_bias takes its devices from its netlist
+build/gds/wk_bias.gds: layout/netlist.py spice/wk_bias.spice spice/wk_vgref.spice
+
 # the drawn blocks are compared without their estimated wire loads
 build/lvs/%.spice: spice/%.spice
 	mkdir -p $(dir $@)
 	grep -v '^Cw_' $< > $@
 
-image: build/gds/wk_ota.gds
-	GDS=$< PNG=doc/images/wk_ota.png klayout -zz -r layout/png.py
+image: build/gds/wk_ota.gds build/gds/wk_bias.gds
+	GDS=build/gds/wk_ota.gds PNG=doc/images/wk_ota.png klayout -zz -r layout/png.py
+	GDS=build/gds/wk_bias.gds PNG=doc/images/wk_bias.png klayout -zz -r layout/png.py
 
 test:
 	$(PYTHON) -m pytest -q tests

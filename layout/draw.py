@@ -80,7 +80,7 @@ class Block:
 
 
 class Channel:
-    """Horizontal metal3 tracks, one a net, that run right to the net's trunk."""
+    """Horizontal metal3 tracks, one a net, that run to the net's trunk."""
 
     def __init__(self, block, y0, nets, direction=1):
         self.block = block
@@ -101,7 +101,8 @@ class Channel:
         for net, (low, high) in self.span.items():
             y = self.y[net]
             x_trunk = block.trunk_x(net)
-            block.rect("metal3", low - 0.15, y - TRACK_WIDTH / 2, x_trunk + 0.2, y + TRACK_WIDTH / 2)
+            # a row wider than the trunk column runs under it, so its tracks may meet their trunk from either side
+            block.rect("metal3", min(low - 0.15, x_trunk - 0.2), y - TRACK_WIDTH / 2, max(high + 0.15, x_trunk + 0.2), y + TRACK_WIDTH / 2)
             block.tap(net, y)
 
 
@@ -193,6 +194,21 @@ def tap_ring(block, x0, y0, x1, y1, net, kind="p"):
     block.tap(net, y)
 
 
+def well_ring_top(x0, y0, y1, width=1.0, steps=40):
+    """The first top at or above y1 whose ntap1 sides keep their end contacts 0.18 um from the corner pieces' (Cnt.b)."""
+    scratch = pya.Layout()
+    scratch.technology_name = "sg13g2"
+    scratch.dbu = 0.001
+    for _ in range(steps):
+        cell = scratch.create_cell("ntap1", "SG13_dev", {"w": f"{round(y1 - y0 - 2 * width, 2)}u", "l": f"{width}u"})
+        cont = pya.Region(cell.begin_shapes_rec(scratch.layer(6, 0))).bbox()
+        activ = pya.Region(cell.begin_shapes_rec(scratch.layer(1, 0))).bbox()
+        if cont.left - activ.left >= 100:
+            return y1
+        y1 = round(y1 + 0.01, 2)
+    raise RuntimeError(f"no well ring top found above {y1} for the ring at {x0}, {y0}")
+
+
 def trunks(block, nets, x0):
     for index, net in enumerate(nets):
         block.trunks[net] = x0 + index * TRUNK_PITCH
@@ -245,12 +261,14 @@ def write(block, path):
 class Group:
     """Rows of one device type inside a tie ring, each row with its gate channel below and its drain channel above."""
 
-    def __init__(self, block, kind, x0, y0):
+    def __init__(self, block, kind, x0, y0, row_ties=None):
         self.block = block
         self.kind = kind
         self.x0 = x0
         self.y0 = y0
         self.rows = []
+        self.row_ties = kind == "n" if row_ties is None else row_ties
+        self.tie_width = 0.78 if kind == "n" else 1.0
 
     def row(self, gate_nets, sd_nets, gap=1.0):
         row = Row(self.block, self.kind, self.x0 + 2.0, 0, gap)
@@ -262,10 +280,10 @@ class Group:
         self.placed = []
         self.straps = []
         for index, (row, gate_nets, sd_nets) in enumerate(self.rows):
-            # a substrate tie between nmos rows keeps every n+ area within 20 um of one (LU.b)
-            if index and self.kind == "n":
+            # a tie between rows keeps every n+ area within 20 um of a substrate tie (LU.b), or p+ of a well tie (LU.a)
+            if index and self.row_ties:
                 self.straps.append(y - 0.2)
-                y += 0.58 + 1.0
+                y += self.tie_width - 0.2 + 1.0
             y_gate_low = y
             y_row = y + (len(gate_nets) - 1) * TRACK_PITCH + 1.3
             row.y0 = y_row
@@ -273,6 +291,8 @@ class Group:
             self.placed.append((row, y_row - 1.3, y_sd, gate_nets, sd_nets))
             y = y_sd + (len(sd_nets) - 1) * TRACK_PITCH + 1.2
         self.y1 = y - 1.2 + 1.0 + 0.5
+        if self.kind == "p":
+            self.y1 = well_ring_top(self.x0, self.y0, self.y1)
         self.x1 = self.x0 + 4.0 + max(row.width() for row, *_ in self.rows)
         return self.x1, self.y1
 
@@ -288,9 +308,10 @@ class Group:
         if self.kind == "p":
             block.rect("nwell", self.x0 - 0.5, self.y0 - 0.5, self.x1 + 0.5, self.y1 + 0.5)
         for y in self.straps:
-            inset = 0.78 + 0.4
-            block.place(block.pcell("ptap1", w=f"{round(self.x1 - self.x0 - 2 * inset, 2)}u", l="0.78u"), self.x0 + inset, y)
-            block.rect("metal1", self.x0 + 0.5, y + 0.2, self.x1 - 0.5, y + 0.58)
+            inset = self.tie_width + 0.4
+            name = "ptap1" if self.kind == "n" else "ntap1"
+            block.place(block.pcell(name, w=f"{round(self.x1 - self.x0 - 2 * inset, 2)}u", l=f"{self.tie_width}u"), self.x0 + inset, y)
+            block.rect("metal1", self.x0 + 0.5, y + 0.2, self.x1 - 0.5, y + self.tie_width - 0.2)
         tap_ring(block, self.x0, self.y0, self.x1, self.y1, tie_net, "p" if self.kind == "n" else "n")
 
 
