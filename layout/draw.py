@@ -209,9 +209,9 @@ def well_ring_top(x0, y0, y1, width=1.0, steps=40):
     raise RuntimeError(f"no well ring top found above {y1} for the ring at {x0}, {y0}")
 
 
-def trunks(block, nets, x0):
+def trunks(block, nets, x0, pitch=TRUNK_PITCH):
     for index, net in enumerate(nets):
-        block.trunks[net] = x0 + index * TRUNK_PITCH
+        block.trunks[net] = x0 + index * pitch
 
 
 def draw_trunks(block, ports):

@@ -7,10 +7,10 @@ from netlist import MOS, flatten
 
 SOURCES = ["spice/wk_bias.spice", "spice/wk_vgref.spice"]
 
-# devices by instance path, one list a row; every device of the netlist must be placed once
+# rows of devices by instance path, with every device of the netlist placed exactly once
 # keep-alives, long enough to run under the trunk column
 LONG_NMOS_ROWS = [["XKBPS", "XKCPS"], ["XKCAS", "XREF.XK3S"], ["XKCN"]]
-LONG_PMOS_ROWS = [["XKBP", "XKCNS"], ["XKCP", "XKCA"]]
+LONG_PMOS_ROWS = [["XKBP"], ["XKCNS"], ["XKCP"], ["XKCA"]]
 
 # line diodes and their switches, the vbn reference in the middle of its mirror
 NMOS_ROWS = [
@@ -40,8 +40,10 @@ RESISTORS = ["XDRV.XRX"]
 # the driver's gate nodes nearest the devices, bias lines apart with switch lines between them,
 # and the driver's output far from its input
 TRUNK_ORDER = ["XDRV_xm", "XDRV_x", "XDRV_xb", "VSS", "VG", "VDDA", "XDRV_s4", "VBN", "PON", "VBP", "PONB", "VCN",
-               "VGEN", "VCP", "VGENB", "VCASC", "IBIAS", "XDRV_s1", "XDRV_sb", "XREF_srep", "XREF_drep", "XREF_skr",
+               "VGEN", "VCP", "XDRV_s1", "XDRV_sb", "VGENB", "VCASC", "XREF_srep", "XREF_drep", "IBIAS", "XREF_skr",
                "XREF_dkr", "XREF_s3", "XREF_din", "VIN", "XREF_VGREF"]
+
+BIAS_LINES = {"VBN", "VBP", "VCN", "VCP", "VCASC", "VG", "IBIAS"}
 
 GROUPS = [
     ("n", LONG_NMOS_ROWS, "VSS"), ("p", LONG_PMOS_ROWS, "VDDA"),
@@ -63,6 +65,16 @@ if unplaced or unknown or twice:
 block = Block("wk_bias")
 
 
+def apart(nets):
+    """Channel nets with an empty track between two bias lines."""
+    result = []
+    for net in nets:
+        if result and net in BIAS_LINES and result[-1] in BIAS_LINES:
+            result.append(None)
+        result.append(net)
+    return result
+
+
 def group(kind, x0, y0, rows, body):
     """A tie-ringed group whose rows and channels follow the netlist, with ties between its rows."""
     result = Group(block, kind, x0, y0, row_ties=True)
@@ -78,8 +90,8 @@ def group(kind, x0, y0, rows, body):
             fingers = int(device.params.get("ng", "1"))
             for _ in range(fingers):
                 parts.append((drain, gate, source, round(device.size("w") / fingers, 3), device.size("l")))
-        gates = list(dict.fromkeys(gate for _, gate, *_ in parts))
-        ends = list(dict.fromkeys(net for left, _, right, *_ in parts for net in (left, right)))
+        gates = apart(dict.fromkeys(gate for _, gate, *_ in parts))
+        ends = apart(dict.fromkeys(net for left, _, right, *_ in parts for net in (left, right)))
         row = result.row(gates, ends)
         for part in parts:
             row.add(*part)
@@ -102,7 +114,8 @@ sides = [by_name[name].size("w") for name in CAPACITORS]
 narrow = [x_end for _, _, x_end, rows in groups if rows not in (LONG_NMOS_ROWS, LONG_PMOS_ROWS)]
 x_trunks = max(narrow + [max(sides) + 12.0]) + 1.5
 nets = list(dict.fromkeys(TRUNK_ORDER + [net for device in devices for net in device.nets]))
-trunks(block, [net for net in nets if any(net in device.nets for device in devices)], x_trunks)
+# trunks at 0.9 um, because shorter tracks on the driver's nodes gave more VG loop margin at slow than wider spacing
+trunks(block, [net for net in nets if any(net in device.nets for device in devices)], x_trunks, pitch=0.9)
 
 for placed_group, body, *_ in groups:
     placed_group.draw(body)
