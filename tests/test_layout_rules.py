@@ -152,3 +152,14 @@ def test_cell_with_nothing_drawn_fails(tmp_path):
     case.box("metal2", 0, 0, 1, 1)
     with pytest.raises(RuleError):
         count(case.write(tmp_path / "bare.gds"))
+
+
+@pytest.mark.parametrize("subcircuit, returncode", [("case", 0), ("other", 1)])
+def test_gds_must_hold_the_extracted_cell(tmp_path, subcircuit, returncode):
+    gds = clean_case().write(tmp_path / "clean.gds")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* extracted\n.subckt {subcircuit} A B\n.ends {subcircuit}\n")
+    result = subprocess.run([sys.executable, "-m", "measure.layout_rules", str(gds), "--netlist", str(netlist)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == returncode
+    assert ("lu_b = 0" in result.stdout) == (returncode == 0)
