@@ -33,5 +33,16 @@ def test_a_missing_sense_device_fails():
         bench.open_loop(EXTRACTED, 3)
 
 
-def test_schematic_counts_six_sense_devices():
-    assert bench.schematic_sense_count(ROOT / "spice/wk_bias.spice") == 6
+def test_schematic_sense_devices_are_counted(tmp_path):
+    schematic = tmp_path / "wk_bias.spice"
+    schematic.write_text("""* wk_bias_vgdrv alone
+.subckt wk_bias_vgdrv VDDA VSS VIN VBN VGEN VGENB OUT SENSE
+XP1A xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
+XP1B xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
+XP2 OUT x VDDA VDDA sg13_hv_pmos w=8u l=0.5u
+.ends wk_bias_vgdrv
+.subckt other A SENSE
+XP9 A A SENSE SENSE sg13_hv_pmos w=1u l=1u
+.ends other
+""")
+    assert bench.schematic_sense_count(schematic) == 2
