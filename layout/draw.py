@@ -195,7 +195,11 @@ def tap_ring(block, x0, y0, x1, y1, net, kind="p"):
 
 
 def well_ring_top(x0, y0, y1, width=1.0, steps=40):
-    """The first top at or above y1 whose ntap1 sides keep their end contacts 0.18 um from the corner pieces' (Cnt.b)."""
+    """The first ring top at or above y1 that keeps the sides' end contacts 0.18 um from the corner pieces' contacts (Cnt.b).
+
+    The kit's ntap1 centres its contact column, so the end gap follows the side's length. A corner piece's last
+    contact sits 0.08 um inside its edge, which leaves the side's first contact 0.1 um to find.
+    """
     scratch = pya.Layout()
     scratch.technology_name = "sg13g2"
     scratch.dbu = 0.001
