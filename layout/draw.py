@@ -80,7 +80,7 @@ class Block:
 
 
 class Channel:
-    """Horizontal metal3 tracks, one a net, that run right to the net's trunk."""
+    """Horizontal metal3 tracks, one a net, that run to the net's trunk."""
 
     def __init__(self, block, y0, nets, direction=1):
         self.block = block
@@ -101,17 +101,25 @@ class Channel:
         for net, (low, high) in self.span.items():
             y = self.y[net]
             x_trunk = block.trunk_x(net)
-            block.rect("metal3", low - 0.15, y - TRACK_WIDTH / 2, x_trunk + 0.2, y + TRACK_WIDTH / 2)
+            # a row wider than the trunk column runs under it, so its tracks may meet their trunk from either side
+            block.rect("metal3", min(low - 0.15, x_trunk - 0.2), y - TRACK_WIDTH / 2, max(high + 0.15, x_trunk + 0.2), y + TRACK_WIDTH / 2)
             block.tap(net, y)
 
 
-def mos_geometry(w, l):
-    active = l + 0.68
+def mos_geometry(cell, layers):
+    """Where the PCell put its active, gate and contact strips; narrow devices get wider contact ends."""
+    def extent(name):
+        return pya.Region(cell.begin_shapes_rec(layers[name])).bbox()
+
+    active = extent("activ")
+    gate = extent("gatpoly")
+    strips = sorted(pya.Region(cell.begin_shapes_rec(layers["metal1"])).merged().each(), key=lambda shape: shape.bbox().left)
     return {
-        "active": active,
-        "left": 0.15,
-        "right": active - 0.15,
-        "gate": (0.34, 0.34 + l),
+        "active": active.width() / UM,
+        "top": active.top / UM,
+        "left": strips[0].bbox().center().x / UM,
+        "right": strips[-1].bbox().center().x / UM,
+        "gate": (gate.left / UM, gate.right / UM),
     }
 
 
@@ -129,23 +137,29 @@ class Row:
     def add(self, left, gate, right, w, l):
         self.devices.append((left, gate, right, w, l))
 
+    def cell(self, w, l):
+        return self.block.pcell("nmosHV" if self.kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=1)
+
+    def geometry(self, w, l):
+        return mos_geometry(self.cell(w, l), self.block.layers)
+
     def width(self):
-        return sum(mos_geometry(w, l)["active"] for *_, w, l in self.devices) + (len(self.devices) - 1) * self.gap
+        return sum(self.geometry(w, l)["active"] for *_, w, l in self.devices) + (len(self.devices) - 1) * self.gap
 
     def height(self):
-        return max(w for *_, w, l in self.devices)
+        return max(self.geometry(w, l)["top"] for *_, w, l in self.devices)
 
     def draw(self, sd_channel, gate_channel):
         block = self.block
         x = self.x0
         y = self.y0
         for left, gate, right, w, l in self.devices:
-            geometry = mos_geometry(w, l)
-            cell = block.pcell("nmosHV" if self.kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=1)
-            block.place(cell, x, y)
+            geometry = self.geometry(w, l)
+            block.place(self.cell(w, l), x, y)
+            top = geometry["top"]
             for net, x_strip in ((left, x + geometry["left"]), (right, x + geometry["right"])):
-                y_via = y + w + 0.3
-                block.rect("metal1", x_strip - 0.08, y + w - 0.1, x_strip + 0.08, y_via)
+                y_via = y + top + 0.3
+                block.rect("metal1", x_strip - 0.08, y + top - 0.1, x_strip + 0.08, y_via)
                 block.stub(net, x_strip, y_via, sd_channel)
             gate_x0, gate_x1 = x + geometry["gate"][0], x + geometry["gate"][1]
             x_gate = (gate_x0 + gate_x1) / 2
@@ -182,9 +196,28 @@ def tap_ring(block, x0, y0, x1, y1, net, kind="p"):
     block.tap(net, y)
 
 
-def trunks(block, nets, x0):
+def well_ring_top(x0, y0, y1, width=1.0, steps=40):
+    """The first ring top at or above y1 that keeps the sides' end contacts 0.18 um from the corner pieces' contacts (Cnt.b).
+
+    The kit's ntap1 centres its contact column, so the end gap follows the side's length. A corner piece's last
+    contact sits 0.08 um inside its edge, which leaves the side's first contact 0.1 um to find.
+    """
+    scratch = pya.Layout()
+    scratch.technology_name = "sg13g2"
+    scratch.dbu = 0.001
+    for _ in range(steps):
+        cell = scratch.create_cell("ntap1", "SG13_dev", {"w": f"{round(y1 - y0 - 2 * width, 2)}u", "l": f"{width}u"})
+        cont = pya.Region(cell.begin_shapes_rec(scratch.layer(6, 0))).bbox()
+        activ = pya.Region(cell.begin_shapes_rec(scratch.layer(1, 0))).bbox()
+        if cont.left - activ.left >= 100:
+            return y1
+        y1 = round(y1 + 0.01, 2)
+    raise RuntimeError(f"no well ring top found above {y1} for the ring at {x0}, {y0}")
+
+
+def trunks(block, nets, x0, pitch=TRUNK_PITCH):
     for index, net in enumerate(nets):
-        block.trunks[net] = x0 + index * TRUNK_PITCH
+        block.trunks[net] = x0 + index * pitch
 
 
 def draw_trunks(block, ports):
@@ -234,12 +267,14 @@ def write(block, path):
 class Group:
     """Rows of one device type inside a tie ring, each row with its gate channel below and its drain channel above."""
 
-    def __init__(self, block, kind, x0, y0):
+    def __init__(self, block, kind, x0, y0, row_ties=None):
         self.block = block
         self.kind = kind
         self.x0 = x0
         self.y0 = y0
         self.rows = []
+        self.row_ties = kind == "n" if row_ties is None else row_ties
+        self.tie_width = 0.78 if kind == "n" else 1.0
 
     def row(self, gate_nets, sd_nets, gap=1.0):
         row = Row(self.block, self.kind, self.x0 + 2.0, 0, gap)
@@ -251,10 +286,10 @@ class Group:
         self.placed = []
         self.straps = []
         for index, (row, gate_nets, sd_nets) in enumerate(self.rows):
-            # a substrate tie between nmos rows keeps every n+ area within 20 um of one (LU.b)
-            if index and self.kind == "n":
+            # a tie between rows keeps every n+ area within 20 um of a substrate tie (LU.b), or p+ of a well tie (LU.a)
+            if index and self.row_ties:
                 self.straps.append(y - 0.2)
-                y += 0.58 + 1.0
+                y += self.tie_width - 0.2 + 1.0
             y_gate_low = y
             y_row = y + (len(gate_nets) - 1) * TRACK_PITCH + 1.3
             row.y0 = y_row
@@ -262,6 +297,8 @@ class Group:
             self.placed.append((row, y_row - 1.3, y_sd, gate_nets, sd_nets))
             y = y_sd + (len(sd_nets) - 1) * TRACK_PITCH + 1.2
         self.y1 = y - 1.2 + 1.0 + 0.5
+        if self.kind == "p":
+            self.y1 = well_ring_top(self.x0, self.y0, self.y1)
         self.x1 = self.x0 + 4.0 + max(row.width() for row, *_ in self.rows)
         return self.x1, self.y1
 
@@ -277,15 +314,16 @@ class Group:
         if self.kind == "p":
             block.rect("nwell", self.x0 - 0.5, self.y0 - 0.5, self.x1 + 0.5, self.y1 + 0.5)
         for y in self.straps:
-            inset = 0.78 + 0.4
-            block.place(block.pcell("ptap1", w=f"{round(self.x1 - self.x0 - 2 * inset, 2)}u", l="0.78u"), self.x0 + inset, y)
-            block.rect("metal1", self.x0 + 0.5, y + 0.2, self.x1 - 0.5, y + 0.58)
+            inset = self.tie_width + 0.4
+            name = "ptap1" if self.kind == "n" else "ntap1"
+            block.place(block.pcell(name, w=f"{round(self.x1 - self.x0 - 2 * inset, 2)}u", l=f"{self.tie_width}u"), self.x0 + inset, y)
+            block.rect("metal1", self.x0 + 0.5, y + 0.2, self.x1 - 0.5, y + self.tie_width - 0.2)
         tap_ring(block, self.x0, self.y0, self.x1, self.y1, tie_net, "p" if self.kind == "n" else "n")
 
 
-def rppd(block, x0, y0, w, l, bottom_net, top_net):
-    """An upright rppd with each end brought to its trunk on metal3."""
-    cell = block.pcell("rppd", w=f"{w}u", l=f"{l}u")
+def rppd(block, x0, y0, w, l, bottom_net, top_net, kind="rppd"):
+    """An upright rppd or rhigh with each end brought to its trunk on metal3."""
+    cell = block.pcell(kind, w=f"{w}u", l=f"{l}u")
     block.place(cell, x0, y0)
     x = x0 + w / 2
     for net, y in ((bottom_net, y0 - 0.28), (top_net, y0 + l + 0.28)):
