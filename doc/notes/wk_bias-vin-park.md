@@ -1,13 +1,34 @@
 # wk_bias: the VG driver's input after a sleep
 
-The VG driver follows its input VIN, the level-shifted reference from the VG reference cell. In power-down VIN rests on the keep-alive diode XK3 (0.25 um by 4 um at about 45 nA), and in a wake on XP3 (8 um by 2 um at 3.125 uA). The two do not give the same level. In the bias testbench VIN starts a wake 66 mV above its driven level at typical and 44 to 77 mV above it at fast, then recovers with a time constant of about 30 ns, and VG follows it to c6 (scratch runs of the bias testbench with VIN saved, schematic).
+The VG driver follows its input VIN, the level-shifted reference from the VG reference cell. In a wake VIN sits on XP3 (8 um by 2 um at 3.125 uA). In power-down it used to rest on the keep-alive diode XK3 (0.25 um by 4 um at about 45 nA), which parked it 66 mV above its driven level at typical, 70 to 90 mV above at slow and 44 to 77 mV above at fast. VG followed VIN back over the track window (scratch runs of the bias testbench with VIN saved, schematic).
 
-Two keep-alive sizes were tried on a scratch copy of the typical bias deck and dropped. Neither parks VIN at its driven level, so the keep-alive needs a matched design rather than a new size.
+## Narrow and long diodes
 
-| XK3 | VIN before the wake after 20 us | vg_err_mv | gate_cm_diff_mv |
-|---|---|---|---|
-| 0.25 um by 4 um (as built) | 66 mV high | 1.61 | 0.28 |
-| 0.15 um by 2 um | 141 mV high | 11.0 | 4.44 |
-| 0.15 um by 15 um | 219 mV low | 35.0 | 0.96 |
+A diode of XP3's length but smaller width does not give XP3's source-gate voltage at XP3's current density, so no single small device parks VIN. The table gives VIN of each diode against XP3, with the current scaled to XP3's density (a scratch operating-point deck at each corner, schematic).
 
-A keep-alive whose device has the length of XP3 and whose current is set as a fixed fraction of XP3's, so that both run at one current density, is the fix still open.
+| Diode | Current | typical | slow | fast |
+|---|---|---|---|---|
+| 0.25 um by 4 um (as built) | 45 nA | +58 mV | +69 mV | +48 mV |
+| 0.15 um by 2 um | 58.6 nA | +102 mV | +117 mV | +89 mV |
+| 0.25 um by 2 um | 97.7 nA | +58 mV | +66 mV | +50 mV |
+| 0.5 um by 2 um | 195 nA | +26 mV | +29 mV | +23 mV |
+| 1 um by 2 um | 391 nA | +11 mV | +12 mV | +10 mV |
+| 16 copies of XP3 in series | 195 nA | +1.2 mV | +0.8 mV | +1.5 mV |
+
+A series string of identical devices with one gate behaves like one long device of the same halo and edge effects, so the string tracks XP3 at every corner. The same holds for the sink. Sixteen copies of XN3 in series carry 0.99 of XN3's current divided by 16 at every corner.
+
+## The park as built
+
+The keep-alive is now 16 copies of XP3 in series on 16 copies of XN3 in series (195 nA). The keep-alive of VGREF is scaled to the same 1/16, so that it feeds the string at the rectifier unit's density. The string stays on in a wake, where it runs at XP3's density and adds no error. The power-down current at fast rose from 0.28 to 0.44 uA.
+
+The sense devices of the driver sit in triode with no current while the driver is off, and leave it at turn-on. Their channel charge then comes off VIN, which stepped VIN down by 50 to 60 mV at every wake. With the old park this step happened to cancel the park error at typical, but not at slow. A 5 fF plate from VGEN to VIN (XQIN, sized at typical) now returns the charge on the same edge, and takes it back at power-down.
+
+| Corner | gate_cm_diff_mv before | after | vg_err_mv before | after | settle_err_mv before | after |
+|---|---|---|---|---|---|---|
+| typical | 0.29 | 0.066 | 1.61 | 2.23 | 35.7 | 32.3 |
+| slow | 5.79 | 0.78 | 7.32 | 2.97 | 52.2 | 22.2 |
+| fast | 1.30 | 0.31 | 11.0 | 6.59 | 41.8 | 47.1 |
+
+Every figure comes from `signoff sim CONFIG bias --corner CORNER --samples 0` (schematic), where CONFIG is a scratch configuration that includes the project's, before and after the change. VIN still parks 7 to 14 mV above its driven level, and VGREF 3 to 5 mV above its own, so VG still starts each wake a few millivolts off and the rows stay unmet at slow and fast.
+
+A 2.5 fF plate left too much of the step at typical (gate_cm_diff_mv 0.32, vg_err_mv 5.27) and helped little at slow (0.63 and 1.46). A keep-alive for VGREF made of one finger of XPREP stacked four high, in place of the quarter finger, moved VGREF's park by about 1 mV and left the figures as they were (0.067 mV and 0.36 mV of gate common mode at typical and fast). Both were dropped.
