@@ -29,6 +29,25 @@ The sense devices of the driver sit in triode with no current while the driver i
 | slow | 5.79 | 0.78 | 7.32 | 2.97 | 52.2 | 22.2 |
 | fast | 1.30 | 0.31 | 11.0 | 6.59 | 41.8 | 47.1 |
 
-Every figure comes from `signoff sim CONFIG bias --corner CORNER --samples 0` (schematic), where CONFIG is a scratch configuration that includes the project's, before and after the change. VIN still parks 7 to 14 mV above its driven level, and VGREF 3 to 5 mV above its own, so VG still starts each wake a few millivolts off and the rows stay unmet at slow and fast.
+The figures after the change come from `signoff sim signoff/wacten.toml bias --corner CORNER --samples 0`, and those before from the same command on the parent design (schematic). VIN still parks 7 to 14 mV above its driven level, and VGREF 3 to 5 mV above its own, so VG still starts each wake a few millivolts off and the rows stay unmet at slow and fast.
 
 A 2.5 fF plate left too much of the step at typical (gate_cm_diff_mv 0.32, vg_err_mv 5.27) and helped little at slow (0.63 and 1.46). A keep-alive for VGREF made of one finger of XPREP stacked four high, in place of the quarter finger, moved VGREF's park by about 1 mV and left the figures as they were (0.067 mV and 0.36 mV of gate common mode at typical and fast). Both were dropped.
+
+## Effect on the other rows
+
+The table gives the rows that the park can move, before and after the change, by `signoff sim signoff/wacten.toml BENCH --corner CORNER --samples 0` (schematic). The figures before come from the same command on the parent design, or from the whole CI run on a821c08 where marked (CI). Where a cell holds two figures, the first is before the change and the second after it.
+
+| Row (figure) | typical | slow | fast |
+|---|---|---|---|
+| power-down current (ipd_ua) | 0.41 uA | | 0.28 (CI) to 0.44 uA |
+| active current (iactive_ua) | 653 uA | | 691 uA |
+| phase margin (pm_deg, pm_vg_deg) | 75.9, 89.0 | 78.8, 90.4 | 72.0, 85.8 |
+| rectifier step (step_mv) | 236 mV | 299 to 329 mV | 169 mV |
+| ENV idle at c6 (env_idle_v) | 1.84 V | 1.13 to 1.52 V | 1.84 V |
+| highest ENV at 100 mVppd (env_max_v) | 2.25 V | 2.11 to 2.32 V | 2.14 V |
+| start-up, held margins at 100 and 30 mVppd | +129, -68 mV | +162, -87 mV | +97, -51 mV |
+| chain, worst held margins at 100 and 30 mVppd | +111 to +108, -84 to -54 mV | +114 (CI) to +142, -29 (CI) to -87 mV | |
+| VG at the hold after the overload (vg_hold_err_mv) | 1.65 (CI) to 1.94 mV | 2.14 (CI) to 1.72 mV | 4.87 (CI) to 4.40 mV |
+| held ENV minus THR after the overload | -7.9 to +1.0 mV | +47.5 to +18.5 mV | +16.9 to +30.8 mV |
+
+Two met rows moved the wrong way. The highest ENV at slow in the rect testbench is now 2.32 V against the 2.3 V of rectifier_headroom. Before the change VG started that wake 20 mV high, which held ENV down through the window, and ENV idled at 1.13 V. With VG near its settled value ENV idles at 1.52 V and reaches 2.32 V 20 ns after the wake, so the row now rests on ENV's idle level at slow (1.94 V at the operating point of that testbench) rather than on a VG error. The 30 mVppd wake after the overload now asserts at typical too, with 1.0 mV held against -7.9 mV before, because VG is still 6.7 mV low from the 1 Vppd burst when that wake starts (see "wk_bias: VG after an overload").
