@@ -19,7 +19,7 @@ XKREP dkr VGREF skr VDDA sg13_hv_pmos w=6.25u l=0.5u $ one quarter finger of xpr
 XKCR VGREF VCP dkr VDDA sg13_hv_pmos w=0.2u l=1u
 
 * vin keep-alive
-* A narrow or long diode parks VIN 50 to 140 mV off its driven level, so the park
+* A narrow or long diode parks VIN 20 to 140 mV off its driven level, so the park
 * uses series copies of XP3 and XN3, which track the single devices to about 1 mV.
 XK3P1 kp1 VIN VGREF VGREF sg13_hv_pmos w=8u l=2u $ xp3 stacked 16 high, at xp3 density
 XK3P2 kp2 VIN kp1 VGREF sg13_hv_pmos w=8u l=2u
@@ -53,6 +53,8 @@ XK3N13 kn12 VBN kn13 VSS sg13_hv_nmos w=1.25u l=2u
 XK3N14 kn13 VBN kn14 VSS sg13_hv_nmos w=1.25u l=2u
 XK3N15 kn14 VBN kn15 VSS sg13_hv_nmos w=1.25u l=2u
 XK3N16 kn15 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
+
+* park
 XPARK VG VGEN VGREF VDDA sg13_hv_pmos w=2u l=0.45u $ ties vg to the reference when off
 
 Cw_srep srep VSS 2f
