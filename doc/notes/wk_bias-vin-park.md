@@ -47,6 +47,10 @@ The table gives the rows that the park can move, before and after the change, by
 | highest ENV at 100 mVppd (env_max_v) | 2.25 V | 2.11 to 2.32 V | 2.14 V |
 | start-up, held margins at 100 and 30 mVppd | +129, -68 mV | +162, -87 mV | +97, -51 mV |
 | chain, worst held margins at 100 and 30 mVppd | +111 to +108, -84 to -54 mV | +114 (CI) to +142, -29 (CI) to -87 mV | |
+| threshold at trim 1000 (thr_mid_pct) | 64.2 (CI) to 50.7% | 52.1 (CI) to 35.8% | 62.4 (CI) to 48.3% |
+| threshold at trim 0000 and 1111 (span_low_pct, span_high_pct) | 30.2 and 81.2 (CI) to 19.7 and 70.9% | 48.2 and 88.7 (CI) to 21.8 and 72.3% | 27.3 and 73.7 (CI) to 17.0 and 63.5% |
+| threshold monotonic | yes | no (CI) to yes | yes |
+| follower error (follower_err_mv) | | 0.53 (CI) to 0.53 mV | |
 | VG at the hold after the overload (vg_hold_err_mv) | 1.65 (CI) to 1.94 mV | 2.14 (CI) to 1.72 mV | 4.87 (CI) to 4.40 mV |
 | held ENV minus THR after the overload | -7.9 to +1.0 mV | +47.5 to +18.5 mV | +16.9 to +30.8 mV |
 
