@@ -238,7 +238,8 @@ def mim(block, x0, y0, side, top_net, bottom_net):
 
     # top plate out to a metal5 island on the right
     x_island = x0 + side + 0.6 + 1.0
-    block.rect("topmetal1", x0 + 0.31, y0 + 0.31, x_island + 2.0, y0 + 2.3)
+    # from the corner of the PCell's own plate, so that a small cap's plate and the strap make one rectangle (TM1.a)
+    block.rect("topmetal1", x0 + 0.27, y0 + 0.27, x_island + 2.0, y0 + 2.3)
     block.rect("metal5", x_island, y0 + 0.5, x_island + 2.0, y0 + 2.1)
     block.rect("topvia1", x_island + 0.79, y0 + 1.09, x_island + 1.21, y0 + 1.51)
     xv = x_island + 1.0

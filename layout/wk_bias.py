@@ -9,7 +9,11 @@ SOURCES = ["spice/wk_bias.spice", "spice/wk_vgref.spice"]
 
 # rows of devices by instance path, with every device of the netlist placed exactly once
 # keep-alives, long enough to run under the trunk column
-LONG_NMOS_ROWS = [["XKBPS", "XKCPS"], ["XKCAS", "XREF.XK3S"], ["XKCN"]]
+LONG_NMOS_ROWS = [["XKBPS", "XKCPS"], ["XKCAS"], ["XKCN"]]
+
+# the VIN park: series copies of the reference's level shift and sink
+PARK_NMOS_ROWS = [[f"XREF.XK3N{index}" for index in range(1, 17)]]
+PARK_PMOS_ROWS = [[f"XREF.XK3P{index}" for index in range(1, 9)], [f"XREF.XK3P{index}" for index in range(9, 17)]]
 LONG_PMOS_ROWS = [["XKBP"], ["XKCNS"], ["XKCP"], ["XKCA"]]
 
 # line diodes and their switches, the vbn reference in the middle of its mirror
@@ -32,9 +36,9 @@ REFERENCE_ROWS = [["XREF.XPREP", "XREF.XPCR", "XREF.XPRS", "XREF.XKRS", "XREF.XK
 
 # the driver's level shift and the reference's copy of it, each in a well of its own source, one above the other
 SENSE_ROWS = [["XDRV.XP1A", "XDRV.XP1B", "XDRV.XP1C", "XDRV.XP1D", "XDRV.XP1E", "XDRV.XP1F"]]
-SHIFT_ROWS = [["XREF.XP3", "XREF.XK3"]]
+SHIFT_ROWS = [["XREF.XP3"]]
 
-CAPACITORS = ["XQBN", "XQBP", "XQCA"]
+CAPACITORS = ["XQBN", "XQBP", "XQCA", "XREF.XQIN"]
 RESISTORS = ["XDRV.XRX"]
 
 # the driver's gate nodes nearest the devices, bias lines apart with switch lines between them,
@@ -48,8 +52,8 @@ BIAS_LINES = {"VBN", "VBP", "VCN", "VCP", "VCASC", "VG", "IBIAS"}
 GROUPS = [
     ("n", LONG_NMOS_ROWS, "VSS"), ("p", LONG_PMOS_ROWS, "VDDA"),
     ("n", NMOS_ROWS, "VSS"), ("p", PMOS_ROWS, "VDDA"),
-    ("n", DRIVER_NMOS_ROWS, "VSS"), ("p", DRIVER_PMOS_ROWS, "VDDA"),
-    ("p", SENSE_ROWS, "VG"), ("p", SHIFT_ROWS, "XREF_VGREF"), ("p", REFERENCE_ROWS, "VDDA"),
+    ("n", DRIVER_NMOS_ROWS, "VSS"), ("p", DRIVER_PMOS_ROWS, "VDDA"), ("n", PARK_NMOS_ROWS, "VSS"),
+    ("p", SENSE_ROWS, "VG"), ("p", SHIFT_ROWS, "XREF_VGREF"), ("p", PARK_PMOS_ROWS, "XREF_VGREF"), ("p", REFERENCE_ROWS, "VDDA"),
 ]
 
 ports, devices = flatten(SOURCES, "wk_bias")
@@ -60,7 +64,7 @@ unplaced = sorted(set(by_name) - set(placed))
 unknown = sorted(set(placed) - set(by_name))
 twice = sorted({name for name in placed if placed.count(name) > 1})
 if unplaced or unknown or twice:
-    raise SystemExit(f"wk_bias placement: not placed {unplaced}, not in the netlist {unknown}, placed twice {twice}")
+    raise RuntimeError(f"wk_bias placement: not placed {unplaced}, not in the netlist {unknown}, placed twice {twice}")
 
 block = Block("wk_bias")
 
@@ -83,10 +87,10 @@ def group(kind, x0, y0, rows, body):
         for name in names:
             device = by_name[name]
             if MOS[device.model] != kind:
-                raise SystemExit(f"{name} is {device.model}, placed in a {kind} group")
+                raise RuntimeError(f"{name} is {device.model}, placed in a {kind} group")
             drain, gate, source, bulk = device.nets
             if bulk != body:
-                raise SystemExit(f"{name} has its body on {bulk}, placed in a group tied to {body}")
+                raise RuntimeError(f"{name} has its body on {bulk}, placed in a group tied to {body}")
             fingers = int(device.params.get("ng", "1"))
             for _ in range(fingers):
                 parts.append((drain, gate, source, round(device.size("w") / fingers, 3), device.size("l")))
