@@ -31,6 +31,7 @@ class Block:
         self.tracks = []
         self.trunks = {}
         self.taps = {}
+        self.shields = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         self.top.shapes(self.layers[layer]).insert(box(x0, y0, x1, y1))
@@ -78,6 +79,18 @@ class Block:
         self.via(3, self.trunks[net], y)
         self.taps.setdefault(net, []).append(y)
 
+    # shield trunks, by x, each a trunk of its own joined to its net by a bus at each end of the column
+    def shield_trunk(self, low, high):
+        """The first shield trunk between low and high, or the nearest one outside them."""
+        inside = [x for x in self.shields if low + 0.2 <= x <= high - 0.2]
+        if inside:
+            return inside[0]
+        return min(self.shields, key=lambda x: min(abs(x - low), abs(x - high)))
+
+    def tap_at(self, x, y):
+        self.via(3, x, y)
+        self.shields[x].append(y)
+
 
 class Channel:
     """Horizontal metal3 tracks, one a net, that run to the net's trunk."""
@@ -98,12 +111,41 @@ class Channel:
 
     def draw(self):
         block = self.block
+        extents = {}
         for net, (low, high) in self.span.items():
             y = self.y[net]
+            if net not in block.trunks:
+                # a net with no trunk joins its terminals on this track alone
+                extents[net] = (low - 0.15, high + 0.15)
+                block.rect("metal3", extents[net][0], y - TRACK_WIDTH / 2, extents[net][1], y + TRACK_WIDTH / 2)
+                continue
             x_trunk = block.trunk_x(net)
             # a row wider than the trunk column runs under it, so its tracks may meet their trunk from either side
-            block.rect("metal3", min(low - 0.15, x_trunk - 0.2), y - TRACK_WIDTH / 2, max(high + 0.15, x_trunk + 0.2), y + TRACK_WIDTH / 2)
+            extents[net] = (min(low - 0.15, x_trunk - 0.2), max(high + 0.15, x_trunk + 0.2))
+            block.rect("metal3", extents[net][0], y - TRACK_WIDTH / 2, extents[net][1], y + TRACK_WIDTH / 2)
             block.tap(net, y)
+
+        # a shield track runs as far as the tracks beside it and meets a shield trunk on the way
+        for index, key in enumerate(self.nets):
+            if not isinstance(key, Shield):
+                continue
+            beside = [extents[net] for net in self.nets[max(index - 1, 0):index + 2] if net in extents]
+            if not beside:
+                continue
+            low, high = min(low for low, _ in beside), max(high for _, high in beside)
+            x_tap = block.shield_trunk(low, high)
+            block.rect("metal3", min(low, x_tap - 0.2), self.y[key] - TRACK_WIDTH / 2, max(high, x_tap + 0.2), self.y[key] + TRACK_WIDTH / 2)
+            block.tap_at(x_tap, self.y[key])
+
+
+class Shield:
+    """A quiet track or trunk between two nets that must not see each other; each one is its own key."""
+
+    def __init__(self, net):
+        self.net = net
+
+    def __repr__(self):
+        return f"Shield({self.net})"
 
 
 def mos_geometry(cell, layers):
@@ -216,8 +258,30 @@ def well_ring_top(x0, y0, y1, width=1.0, steps=40):
 
 
 def trunks(block, nets, x0, pitch=TRUNK_PITCH):
+    """Trunks side by side; a Shield in the list is a quiet trunk of its net, and None an empty place."""
     for index, net in enumerate(nets):
-        block.trunks[net] = x0 + index * pitch
+        if isinstance(net, Shield):
+            block.shields[x0 + index * pitch] = []
+            block.shield_net = net.net
+        elif net is not None:
+            block.trunks[net] = x0 + index * pitch
+
+
+def draw_shields(block):
+    """Each shield trunk runs the column's whole height, joined at both ends by a metal3 bus to its net's trunk."""
+    if not block.shields:
+        return
+    every = [y for ys in block.taps.values() for y in ys] + [y for ys in block.shields.values() for y in ys]
+    net = block.shield_net
+    x_low = min(list(block.shields) + [block.trunk_x(net)])
+    x_high = max(list(block.shields) + [block.trunk_x(net)])
+    for y in (min(every) - 1.0, max(every) + 1.0):
+        block.rect("metal3", x_low - 0.2, y - TRACK_WIDTH / 2, x_high + 0.2, y + TRACK_WIDTH / 2)
+        for x in block.shields:
+            block.tap_at(x, y)
+        block.tap(net, y)
+    for x, ys in block.shields.items():
+        block.rect("metal4", x - TRUNK_WIDTH / 2, min(ys) - 0.3, x + TRUNK_WIDTH / 2, max(ys) + 0.3)
 
 
 def draw_trunks(block, ports):
