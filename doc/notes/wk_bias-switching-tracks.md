@@ -25,3 +25,13 @@ Largest couplings in the drawn block: a switch gate to a bias line, VGENB to IBI
 The gate common mode is now within 0.3 mV of the schematic's at every corner. VG at c6 is still 2 to 5 mV further off than with the schematic; the layout that came nearest (0.18, 0.93 and 29.0 at typical) missed the VG driver's margin at slow (note wk_bias-vin-din-coupling). The settle error is worse than the schematic's at typical and slow; it is set by VCN at typical (26.6 mV) and VCASC at slow (62.7 mV), which carry 59 and 56 fF of wiring against the schematic's 5 fF estimates.
 
 The VG driver loop (`signoff run signoff/wk_bias.toml`) gives 76.0, 58.5 and 74.1 degrees at typical, slow and fast, 73.3, 58.5 and 71.4 before; DRC, LVS and the rule rows pass, on 66,093 um2 (58,130 before, the shields and the plates moved below).
+
+The whole chain at typical (every wake of the chain bench, wk_ota and wk_hold extracted) gives, as det_100, det_30, and the held ENV minus THR of the worst 100 and 30 mVppd wakes:
+
+| wk_bias | det_100 | det_30 | 100 mVppd | 30 mVppd | gate_cm_diff_mv | vg_err_mv |
+|---|---|---|---|---|---|---|
+| schematic | 1 | 0 | +120.5 mV | -73.6 mV | 0.48 | 1.49 |
+| drawn before | 1 | 1 | +55.2 mV | +18.8 mV | 5.16 | 11.92 |
+| drawn now | 1 | 0 | +111.4 mV | -56.0 mV | 1.29 | 2.98 |
+
+The schematic row is `signoff sim` of the chain bench on the scratch configuration above. The two drawn rows were run by ngspice from the deck that `signoff sim signoff/wacten.toml chain --corner typical --samples 0` writes, with its VGREF probe renamed for the flat extracted netlist (xbias.xref_vgref), and read by measure/wakeup.py; the bench as committed stops at that probe. Against the 30 mV sigma of the 30 mVppd margin over samples at typical (README, schematic), the 30 mVppd wake now stands 1.9 sigma below the threshold, 2.5 sigma with wk_bias from its schematic.
