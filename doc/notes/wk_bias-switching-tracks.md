@@ -34,4 +34,4 @@ The whole chain at typical (every wake of the chain bench, wk_ota and wk_hold ex
 | drawn before | 1 | 1 | +55.2 mV | +18.8 mV | 5.16 | 11.92 |
 | drawn now | 1 | 0 | +111.4 mV | -56.0 mV | 1.29 | 2.98 |
 
-The schematic row is `signoff sim` of the chain bench on the scratch configuration above. The two drawn rows were run by ngspice from the deck that `signoff sim signoff/wacten.toml chain --corner typical --samples 0` writes, with its VGREF probe renamed for the flat extracted netlist (xbias.xref_vgref), and read by measure/wakeup.py; the bench as committed stops at that probe. Against the 30 mV sigma of the 30 mVppd margin over samples at typical (README, schematic), the 30 mVppd wake now stands 1.9 sigma below the threshold, 2.5 sigma with wk_bias from its schematic.
+The schematic row is `signoff sim` of the chain bench on the scratch configuration above. The two drawn rows were run by ngspice from the deck that `signoff sim signoff/wacten.toml chain --corner typical --samples 0` writes, with its VGREF probe renamed for the flat extracted netlist (xbias.xref_vgref), and read by measure/wakeup.py; the bench as committed stops at that probe. Against the 30 mV sigma of the 30 mVppd margin over samples at typical (the results of the whole sign-off run, schematic), the 30 mVppd wake now stands 1.9 sigma below the threshold, 2.5 sigma with wk_bias from its schematic.
