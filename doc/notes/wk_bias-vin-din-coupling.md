@@ -12,7 +12,9 @@ The reference's switch XL3 diode-connects the level shift XP3 through din, and a
 | din's trunk first in the column | 2.7 | 48.1 | 44.1 | not run | not run |
 | VIN and din side by side on trunks and tracks | 23.5 | 61.0 | 46.5 | 1.01, 3.89, 32.5 | 5.65, 12.33, 63.3 |
 | VIN and din side by side on trunks only | 17.8 | 58.4 | 46.4 | 0.54, 2.65, 30.7 | 5.82, 13.09, 64.2 |
+| the same with the bias lines together in the column (drawn) | 17.8 | 58.5 | 46.6 | 0.55, 2.84, 26.6 | 5.74, 13.05, 62.7 |
+| the drawn block with a shield between the VIN and VGREF trunks | 17.8 | 61.4 | 50.6 | 0.55, 3.04, 26.6 | 5.50, 14.69, 62.1 |
 
-The first layout comes nearest the schematic on the bias bench but misses the 55 degrees that the VG driver's loop needs at slow. The coupling that gives the margin back also lets din's swing at wake (from near VGREF in sleep down to VIN once XW3 and XL3 close) kick VIN, which shows in vg_err. The drawn block keeps the VIN and din trunks side by side and their tracks apart, the middle ground of the last row.
+The first layout comes nearest the schematic on the bias bench but misses the 55 degrees that the VG driver's loop needs at slow. The coupling that gives the margin back also lets din's swing at wake (from near VGREF in sleep down to VIN once XW3 and XL3 close) kick VIN, which shows in vg_err. The drawn block keeps the VIN and din trunks side by side and their tracks apart. A shield between the VIN and VGREF trunks adds 18 fF from VIN to VSS and 4 degrees at slow, with or without the coupling, but VG at c6 moved 1.6 mV further from the schematic's at slow, so it is not drawn.
 
 The margin at slow therefore still rests on about 18 fF between VIN and din: without it the drawn block gives 46.6 degrees at slow, as the block drawn before gave 48.1. A wider XL3, or VIN taken from din with the switch elsewhere, would remove the dependence; that is a change to the reference's netlist, not made here.
