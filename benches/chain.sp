@@ -41,7 +41,7 @@ VCLK5 clk_5 clk_4 PULSE(0 {vddd} {w5-13.5n} 1n 1n 4n 10n 18)
 VCLK6 clk_src clk_5 PULSE(0 {vddd} {w6-13.5n} 1n 1n 4n 10n 18)
 
 .control
-save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.xref.vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep) v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held)
+save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.xref_vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep) v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held)
 tran 0.1n 44568n 0 20n uic
 let en = v(en)
 let valid = v(valid)
@@ -49,7 +49,7 @@ let det = v(det)
 let track = v(track)
 let amp = v(amp)
 let vg = v(xdut.vg)
-let vg_error = v(xdut.vg) - v(xdut.xbias.xref.vgref)
+let vg_error = v(xdut.vg) - v(xdut.xbias.xref_vgref)
 let gate_cm_diff = (v(xdut.gp_main) + v(xdut.gn_main) - v(xdut.gp_rep) - v(xdut.gn_rep))/2
 let margin = v(xdut.env_held) - v(xdut.thr_held)
 set wr_singlescale

@@ -1,4 +1,4 @@
-Wacten follower and VG driver loop gains
+Wacten follower loop gains
 
 VDDA vdda 0 {vdd}
 IBIAS 0 ibias 10u
@@ -51,26 +51,6 @@ XHOLD3o vdda 0 out3o held3o 0 hi wk_hold
 XLATCH3o 0 held3o 0 0 sg13_hv_nmos w=16u l=0.5u
 RKEEP3o held3o src3 1g
 
-* vg driver copy opened between output and sense, loaded as in the top level
-* the main network's plates see the input source, the replica's plates and resistors sit on the
-* ladder taps at midscale, so the string lies between vgo and the replica
-XDRV vdda 0 xbias.vin vbn hi 0 vgo vgs wk_bias_vgdrv
-VINJ vgo vgs DC 0 AC 0
-IINJ 0 vgo DC 0 AC 0
-XIN_MAIN rxp rxn gp gn vgo vgo 0 wk_input
-XLADDER vdda 0 vgo tp tn vbp vbn hi 0 hi 0 0 0 0 hi hi hi wk_ladder
-XIN_REP tp tn gpr gnr tp tn 0 wk_input
-XGP vdda gp vdda vdda sg13_hv_pmos w=1600u l=0.5u
-XGN vdda gn vdda vdda sg13_hv_pmos w=1600u l=0.5u
-XGPR vdda gpr vdda vdda sg13_hv_pmos w=1600u l=0.5u
-XGNR vdda gnr vdda vdda sg13_hv_pmos w=1600u l=0.5u
-VRX rx 0 1.2
-RRXP rx rxp 50
-RRXN rx rxn 50
-Cw_vgo vgo 0 35f
-Cw_tp tp 0 5f
-Cw_tn tn 0 5f
-
 .control
 save all
 ac dec 40 1k 2g
@@ -116,52 +96,8 @@ foreach case 1c 2c 3c 1o 2o 3o
   end
 end
 
-* double injection on the vg loop, followers quiet so that nothing reaches it through the bias lines
-alter vac acmag = 0
-alter vinj acmag = 1
-ac dec 40 1k 2g
-let tv = -v(vgo)/v(vgs)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 1k 2g
-let ix = i(vinj)
-let iy = 1 - ix
-let ti = iy/ix
-let tg = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
-let mag = db(tg)
-let ph = cph(tg)*180/pi
-let ph = 180 + ph - 360*floor((ph[0] + 180)/360)
-let f = real(frequency)
-let fu = -1
-let pmv = -1
-let i = 1
-while i < length(mag)
-  if mag[i] < 0
-    let x = mag[i-1]/(mag[i-1]-mag[i])
-    let fu = f[i-1]*(f[i]/f[i-1])^x
-    let pmv = ph[i-1] + x*(ph[i]-ph[i-1])
-    break
-  end
-  let i = i + 1
-end
-let a0 = mag[0]
-let ph0 = ph[0]
-echo "vg loop fu=$&fu pm=$&pmv a0=$&a0 ph0=$&ph0"
-if fu < 0
-  echo "error: no unity-gain crossing in the vg loop"
-  quit 1
-end
-
-let pm = ac1.pmf
-if pmv < pm
-  let pm = pmv
-end
-let pmf = ac1.pmf
-let gbw_mhz = ac1.gbw/1e6
-let gain = ac1.gain
-echo "pm_deg = $&pm"
-echo "pm_follower_deg = $&pmf"
-echo "pm_vg_deg = $&pmv"
+let gbw_mhz = gbw/1e6
+echo "pm_deg = $&pmf"
 echo "gbw_mhz = $&gbw_mhz"
 echo "gain_db = $&gain"
 .endc

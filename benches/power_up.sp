@@ -15,7 +15,7 @@ VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 0.1 {first+220n} 0.1 {first+221n} 0
 VCLK clk_src 0 PULSE(0 {vddd} 2.05n 1n 1n 4n 10n 350)
 
 .control
-save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.xref.vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep)
+save v(en) v(valid) v(det) v(track) v(amp) v(xdut.vg) v(xdut.xbias.xref_vgref) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep)
 + v(xdut.env) v(xdut.thr) v(xdut.env_held) v(xdut.thr_held) v(vdda) v(vddd)
 tran 0.1n 3500n 0 20n uic
 
@@ -25,7 +25,7 @@ let det = v(det)
 let track = v(track)
 let amp = v(amp)
 let vg = v(xdut.vg)
-let vg_error = v(xdut.vg) - v(xdut.xbias.xref.vgref)
+let vg_error = v(xdut.vg) - v(xdut.xbias.xref_vgref)
 let gate_cm_diff = (v(xdut.gp_main) + v(xdut.gn_main) - v(xdut.gp_rep) - v(xdut.gn_rep))/2
 let margin = v(xdut.env_held) - v(xdut.thr_held)
 set wr_singlescale
