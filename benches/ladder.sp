@@ -36,7 +36,6 @@ xlt1 vdda vddd vss t1_b trim1 trim1b wk_lsup
 xlt0 vdda vddd vss t0_b trim0 trim0b wk_lsup
 
 xbias vdda vss ibias vbn vbp vcn vcp vcasc vg pon ponb vgen vgenb wk_bias
-xsteer vdda vss vbn vbp pon ponb vgen vbk wk_steer
 
 * 100 mVppd burst through 50 ohm a side, first wake only
 vcm cm 0 0.975
@@ -53,13 +52,13 @@ rqn q rxnq 50
 
 * main with the burst
 xin rxp rxn gp gn vg vg vss wk_input
-xrect vdda vss gp gn env vcasc vbk pon ponb wk_rect
+xrect vdda vss gp gn env vcasc vbn pon ponb wk_rect
 xota vdda vss env fol fol vbn vbp vcn vcp pon ponb wk_ota
 xhold vdda vss fol held track trackb wk_hold
 
 * main with no input
 xinq rxpq rxnq gpq gnq vg vg vss wk_input
-xrectq vdda vss gpq gnq envq vcasc vbk pon ponb wk_rect
+xrectq vdda vss gpq gnq envq vcasc vbn pon ponb wk_rect
 xotaq vdda vss envq folq folq vbn vbp vcn vcp pon ponb wk_ota
 xholdq vdda vss folq heldq track trackb wk_hold
 
@@ -69,7 +68,7 @@ vtp tp tpr 0
 vtn tn tnr 0
 * Plates on the taps too, so that the replica gates follow the taps within the track window.
 xinr tpr tnr gpr gnr tpr tnr vss wk_input
-xrectr vdda vss gpr gnr thr vcasc vbk pon ponb wk_rect
+xrectr vdda vss gpr gnr thr vcasc vbn pon ponb wk_rect
 xotar vdda vss thr folr folr vbn vbp vcn vcp pon ponb wk_ota
 xholdr vdda vss folr heldr track trackb wk_hold
 

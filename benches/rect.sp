@@ -6,7 +6,7 @@ rectifier step at 100 mVppd, 200 MHz
 .nodeset v(vg)={vdd-0.71} v(xbias.vin)=1.30 v(xbias.xref.vgref)={vdd-0.71} v(xbias.xref.din)=1.29 v(xbias.xref.s3)=1.28 v(xbias.xref.drep)={vdd-0.31}
 .nodeset v(xbias.xref.srep)={vdd-0.01} v(xbias.xdrv.x)={vdd-1.11} v(xbias.xdrv.xb)={vdd-1.11} v(xbias.xdrv.xm)={vdd-1.08} v(xbias.xdrv.s1)={vdd-1.21} v(xbias.xdrv.s4)={vdd-1.17}
 .nodeset v(xbias.xdrv.sb)={vdd-1.17} v(env)=1.7 v(envq)=1.7 v(xrect.d)={vdd-0.31} v(xrect.x)={vdd-1.12} v(xrect.s)={vdd-0.01}
-.nodeset v(xrectq.d)={vdd-0.31} v(xrectq.x)={vdd-1.12} v(xrectq.s)={vdd-0.01} v(vbk)=0.9
+.nodeset v(xrect.k)=0.01 v(xrectq.d)={vdd-0.31} v(xrectq.x)={vdd-1.12} v(xrectq.s)={vdd-0.01} v(xrectq.k)=0.01
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -26,7 +26,6 @@ rtrack track_s track 200
 rtrackb trackb_s trackb 200
 
 xbias vdda vss ibias vbn vbp vcn vcp vcasc vg pon ponb vgen vgenb wk_bias
-xsteer vdda vss vbn vbp pon ponb vgen vbk wk_steer
 
 * 100 mVppd differential through 50 ohm a side
 vsp sp 0 pulse(0.975 1.025 100n 375p 375p 2.125n 5n)
@@ -39,17 +38,17 @@ rqn q rxnq 50
 
 * with the burst
 xin rxp rxn gp gn vg vg vss wk_input
-xrect vdda vss gp gn env vcasc vbk pon ponb wk_rect
+xrect vdda vss gp gn env vcasc vbn pon ponb wk_rect
 xota vdda vss env fol fol vbn vbp vcn vcp pon ponb wk_ota
 xhold vdda vss fol held track trackb wk_hold
 
 * with no input
 xinq rxpq rxnq gpq gnq vg vg vss wk_input
-xrectq vdda vss gpq gnq envq vcasc vbk pon ponb wk_rect
+xrectq vdda vss gpq gnq envq vcasc vbn pon ponb wk_rect
 xotaq vdda vss envq folq folq vbn vbp vcn vcp pon ponb wk_ota
 xholdq vdda vss folq heldq track trackb wk_hold
 
-.save v(env) v(envq) v(vbk)
+.save v(env) v(envq)
 .tran 20p 280n
 
 .control

@@ -19,9 +19,8 @@ XIN_REP tp tn gp_rep gn_rep tp tn VSS wk_input
 XLADDER VDDA VSS vg tp tn vbp vbn pon_h pon_hb trim3_h trim2_h trim1_h trim0_h trim3_hb trim2_hb trim1_hb trim0_hb wk_ladder
 
 * rectifiers
-XSTEER VDDA VSS vbn vbp pon_h pon_hb vgen_h vbk wk_steer
-XRECT_MAIN VDDA VSS gp_main gn_main env vcasc vbk pon_h pon_hb wk_rect
-XRECT_REP VDDA VSS gp_rep gn_rep thr vcasc vbk pon_h pon_hb wk_rect
+XRECT_MAIN VDDA VSS gp_main gn_main env vcasc vbn pon_h pon_hb wk_rect
+XRECT_REP VDDA VSS gp_rep gn_rep thr vcasc vbn pon_h pon_hb wk_rect
 
 * envelope hold
 XOTA_ENV VDDA VSS env env_f env_f vbn vbp vcn vcp pon_h pon_hb wk_ota
@@ -38,7 +37,6 @@ Cw_vg vg VSS 25f
 Cw_tp tp VSS 5f
 Cw_tn tn VSS 5f
 Cw_vbn vbn VSS 20f
-Cw_vbk vbk VSS 20f
 Cw_vbp vbp VSS 30f
 Cw_vcn vcn VSS 10f
 Cw_vcp vcp VSS 10f

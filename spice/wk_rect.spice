@@ -1,4 +1,4 @@
-.subckt wk_rect VDDA VSS GP GN ENV VCASC VBK PON PONB
+.subckt wk_rect VDDA VSS GP GN ENV VCASC VBN PON PONB
 
 * source switch, 1 um a uA, always on like its twin under the vg reference
 XSW S VSS VDDA VDDA sg13_hv_pmos w=100u l=0.45u ng=10
@@ -50,25 +50,9 @@ XRD2 R1 R2 VSS rppd w=2u l=58u
 XRD3 R2 R3 VSS rppd w=2u l=58u
 XRD4 R3 VSS VSS rppd w=2u l=58u
 
-* steering sink, 18 units of 2.5 ua on the line of its own
-XK1 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK2 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK3 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK4 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK5 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK6 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK7 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK8 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK9 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK10 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK11 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK12 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK13 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK14 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK15 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK16 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK17 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
-XK18 ENV VBK VSS VSS sg13_hv_nmos w=5u l=8u
+* steering sink, 4.5 VBN units, 45 ua
+XK ENV VBN K VSS sg13_hv_nmos w=18u l=2u
+XKS K PON VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * The drains fall about 0.35 V at power-up and pull both gates down through
 * the pair's overlap capacitance. PON rises on small plates to cancel the kick.
@@ -81,6 +65,7 @@ XCR ENV VSS cap_cmim w=8u l=8u $ 0.1 pf, tau about 5 ns
 Cw_s S VSS 10f
 Cw_d D VSS 10f
 Cw_x X VSS 5f
+Cw_k K VSS 2f
 Cw_r1 R1 VSS 2f
 Cw_r2 R2 VSS 2f
 Cw_r3 R3 VSS 2f

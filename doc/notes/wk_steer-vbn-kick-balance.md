@@ -6,4 +6,4 @@ ENV and THR were still falling by about 9 mV/ns at the hold, because VG rose by 
 
 Four changes that were tried first left VG at 2.741 V at c6: moving the feed's switch from the source to the drain side of the VBP unit, removing the keep-alive from VBP, removing the plate on VBK, and giving the sinks a source switch on PON as the old sink had. Removing the ripple capacitor brought ENV's first nanoseconds back to their old shape but did not move VG either.
 
-A plate of 20 fF (3.65 um square) from VGEN onto VBN puts back the charge. With it the same deck gave -126 mV of offset on a 271 mV step, and VBN at c6 was 0.9218 V against 0.9197 V before. The plate sits in wk_steer, because it stands for the sinks that left the line; the plate on VGENB in wk_bias could instead be made smaller by the same amount.
+A plate of 20 fF (3.65 um square) from VGEN onto VBN put back the charge at typical. With it the same deck gave -126 mV of offset on a 271 mV step, and VBN at c6 was 0.9218 V against 0.9197 V before. The plate did not hold at slow (see "wk_steer: the sink array moved the threshold at slow").
