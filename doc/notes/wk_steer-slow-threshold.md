@@ -1,6 +1,6 @@
 # wk_steer: the sink array moved the threshold at slow
 
-With the steering sinks on their own line and VBN's wake-up charge put back (see "wk_steer: taking the sinks off VBN upset its wake-up kick"), the offset row was met at typical and fast and nearly at slow, but the chain asserted at 30 mVppd at slow without mismatch. Each figure below is schematic, from `signoff sim CONFIG BENCH --corner CORNER` with `--samples 10` where a sigma is given.
+With the steering sinks on their own line and VBN's wake-up charge put back (see "wk_steer: taking the sinks off VBN upset its wake-up kick"), the offset row was met at typical and fast and nearly at slow, but the chain asserted at 30 mVppd at slow without mismatch. Each figure below is schematic, from `signoff sim CONFIG BENCH --corner CORNER` with `--samples 10` where a sigma is given, except those marked CI, which come from the whole CI run on commit 77de8a7.
 
 | Figure | Single sink on VBN | Array, 20 fF plate from VGEN onto VBN | Array, 12u/2u gate from VBN with its channel on ENV |
 |---|---|---|---|
