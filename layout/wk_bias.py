@@ -10,11 +10,7 @@ SOURCES = ["spice/wk_bias.spice", "spice/wk_vgref.spice"]
 # rows of devices by instance path, with every device of the netlist placed exactly once: a new device is one
 # name in a row, and its nets find their tracks and trunks, with shields, by the rules below
 # keep-alives, long enough to run under the trunk column
-LONG_NMOS_ROWS = [["XKBPS", "XKCPS"], ["XKCAS"], ["XKCN"]]
-
-# the VIN park: series copies of the reference's level shift and sink
-PARK_NMOS_ROWS = [[f"XREF.XK3N{index}" for index in range(1, 17)]]
-PARK_PMOS_ROWS = [[f"XREF.XK3P{index}" for index in range(1, 17)]]
+LONG_NMOS_ROWS = [["XKBPS", "XKCPS"], ["XKCAS", "XREF.XK3S"], ["XKCN"]]
 LONG_PMOS_ROWS = [["XKBP"], ["XKCNS"], ["XKCP"], ["XKCA"]]
 
 # line diodes and their switches, the vbn reference in the middle of its mirror
@@ -37,18 +33,17 @@ REFERENCE_ROWS = [["XREF.XPREP", "XREF.XPCR", "XREF.XPRS", "XREF.XKRS", "XREF.XK
 
 # the driver's level shift and the reference's copy of it, each in a well of its own source, one above the other
 SENSE_ROWS = [["XDRV.XP1A", "XDRV.XP1B", "XDRV.XP1C", "XDRV.XP1D", "XDRV.XP1E", "XDRV.XP1F"]]
-SHIFT_ROWS = [["XREF.XP3"]]
+SHIFT_ROWS = [["XREF.XP3", "XREF.XK3"]]
 
-CAPACITORS = ["XQBN", "XQBP", "XQCA", "XREF.XQIN"]
+CAPACITORS = ["XQBN", "XQBP", "XQCA"]
 RESISTORS = ["XDRV.XRX"]
 
 # (kind, rows, body, long): a long group runs under the trunk column
 GROUPS = [
     ("n", LONG_NMOS_ROWS, "VSS", True), ("p", LONG_PMOS_ROWS, "VDDA", True),
     ("n", NMOS_ROWS, "VSS", False), ("p", PMOS_ROWS, "VDDA", False),
-    ("n", DRIVER_NMOS_ROWS, "VSS", False), ("p", DRIVER_PMOS_ROWS, "VDDA", False), ("n", PARK_NMOS_ROWS, "VSS", False),
-    ("p", SENSE_ROWS, "VG", False), ("p", SHIFT_ROWS, "XREF_VGREF", False), ("p", PARK_PMOS_ROWS, "XREF_VGREF", False),
-    ("p", REFERENCE_ROWS, "VDDA", False),
+    ("n", DRIVER_NMOS_ROWS, "VSS", False), ("p", DRIVER_PMOS_ROWS, "VDDA", False),
+    ("p", SENSE_ROWS, "VG", False), ("p", SHIFT_ROWS, "XREF_VGREF", False), ("p", REFERENCE_ROWS, "VDDA", False),
 ]
 
 # Nets by what they do. The switch gates swing over the whole supply at every wake and sleep, and the switched
@@ -72,9 +67,6 @@ BESIDE = {"VIN", "XREF_din"}
 # VGREF's source; the sinks' nodes s3 and s4 keep their trunks, because s3 joined on its row moved every bias
 # line at c6 (note wk_bias-reference-sink-node)
 LOCAL = {"XREF_srep", "XREF_drep", "XREF_skr", "XREF_dkr"}
-
-# the VIN park's inner nodes, each a string of one row
-LOCAL |= {f"XREF_{side}{index}" for side in ("kp", "kn") for index in range(1, 16)}
 
 # trunk order, nearest the devices first: the VG loop's nodes with the shortest tracks, then the bias lines side
 # by side with only empty places between them, then the switched drains, the switch gates and the driver's and

@@ -55,3 +55,5 @@ The table gives the rows that the park can move, before and after the change, by
 | held ENV minus THR after the overload | -7.9 to +1.0 mV | +47.5 to +18.5 mV | +16.9 to +30.8 mV |
 
 Two met rows moved the wrong way. The highest ENV at slow in the rect testbench is now 2.32 V against the 2.3 V of rectifier_headroom. Before the change VG started that wake 20 mV high, which held ENV down through the window, and ENV idled at 1.13 V. With VG near its settled value ENV idles at 1.52 V and reaches 2.32 V 20 ns after the wake, so the row now rests on ENV's idle level at slow (1.94 V at the operating point of that testbench) rather than on a VG error. The 30 mVppd wake after the overload now asserts at typical too, with 1.0 mV held against -7.9 mV before, because VG is still 6.7 mV low from the 1 Vppd burst when that wake starts (see "wk_bias: VG after an overload").
+
+The string was taken out again once the drawn core was simulated, because it cost the 30 mVppd wake most of its margin at typical (note "wk_vgref: the VIN park string on the drawn core").
