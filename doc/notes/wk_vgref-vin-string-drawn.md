@@ -7,6 +7,6 @@ The VIN park of 16 series copies of XP3 and XN3 (note "wk_bias: the VG driver's 
 | with the park string | +138 / -0.6 mV | +143 / +53 mV (30 mVppd asserts) | +88 / -14 mV |
 | keep-alive diode as before | +113 / -56 mV | +33 / +33 mV (30 mVppd asserts) | +66 / -9 mV |
 
-Each cell gives the 100 mVppd and the 30 mVppd margin. With the string, the 30 mVppd wake at typical sat 0.6 mV below the threshold, against 56 mV with the single diode. The string puts 16 gates of 8 um by 2 um on VIN and runs VIN's trunk past two more rows, and VG at c6 was 5.3 mV off at typical against 3.0 mV.
+Each cell gives the 100 mVppd and the 30 mVppd margin. With the string, the 30 mVppd wake at typical sat 0.6 mV below the threshold, against 56 mV with the single diode. VG at the hold was 5.3 mV off at typical with the string against 3.0 mV without it (vg_err_mv of the same runs).
 
 The string was taken out, and the reference went back to the single keep-alive diode, which gives the larger margins at typical and fast. Neither version keeps the 30 mVppd wake low at slow on the drawn core, where ENV and THR both sit near the followers' input floor (held ENV about 0.9 V in the offset testbench at slow). That is the idle level of design review R15, which a matched park of VIN does not reach.
