@@ -139,8 +139,13 @@ Third review
        on, main minus replica gate common mode at c6 is 1.85 mV at fast and 7.67 mV at slow, which the
        rectifier turns into 0.6 to 3 steps of ENV.
      - serious
-     - Open. The driver turns on at reset and stays on through the park, but after a 20 us sleep VG
-       still moves at c6. Track cycles are allowed for this and have not been added.
+     - Open after three recorded attempts. A VIN park of 16 series copies of the driver's level shift
+       met gate_common_mode at typical on the schematic, but on the drawn core it left the 30 mVppd wake
+       0.6 mV under the threshold at typical and was taken out. A longer track window (180 ns, scratch
+       runs) still left VCN 3.5 to 6.4 mV off and the gate common mode 0.10 to 0.36 mV. The drawn bias
+       generator's switch tracks ran beside its bias lines and VG loop nodes, and it now has VSS shields
+       between them. On the drawn core VG is 3 to 13 mV off at the hold, and the 30 mVppd wake asserts
+       at slow.
      - bias: gate_common_mode; chain: gate_cm_diff_mv and vg_err_mv at the hold of every wake
    * - R14
      - By hand, sigma of ENV minus THR is 21.6 mV at typical (steering sink 13.7, squaring pairs 13.0,
@@ -148,8 +153,10 @@ Third review
      - serious
      - Partly open. The follower mirror and its cascodes are 8 instances a side (follower offset sigma
        5.6 mV before, 1.1 to 1.2 mV after). A steering sink of 16 instances, 640 um2, loaded VBN so much
-       that detection failed at typical, so the single sink stays until it has a gate line of its own.
-       The ladder's current sources are unchanged.
+       that detection failed at typical. Eighteen sink units on a gate line of their own, parked while
+       asleep, cut the offset sigma to 4.2, 6.9 and 4.9% of the step, but moved the threshold at slow
+       until the 30 mVppd wake asserted, and were taken out until VG is still at c6. The ladder's
+       current sources are unchanged.
      - offset: offset_sigma over 10 samples at every corner; ota_dc: offset_mv with samples
    * - R15
      - VG is set by a single 2.5 um2 sink, and R_D's corner spread acts against a fixed current, so ENV
@@ -192,7 +199,8 @@ Third review
        midscale and the replica network on its taps, in an AC pass of its own. Its margin at slow fell
        from 59.8 to 44.6 degrees with the true load, and a lower impedance at the pass device's gate
        brought it back to 64.3 degrees.
-     - ota_loop: pm_vg_deg within phase_margin at every corner
+     - vg_loop: vg_loop_phase_margin on the drawn bias generator, opened at its sense devices, at
+       every corner
    * - R20
      - SCALE = 0.98 in the ladder's generator corrected a settling shortfall that the plate change had
        removed.

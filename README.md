@@ -15,51 +15,54 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Results
 
-Every figure in the tables below comes from the schematic: wk_ota and wk_hold are drawn, but the whole-chain configuration still simulates their schematics. Each was measured by `signoff run signoff/wacten.toml` within `bash .ci/run` in a clean clone of commit a821c08 with an empty HOME (2026-12-25), at the corners typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). That run ended SIGNOFF OPEN with exit 0, and an earlier whole run on commit 77de8a7 gave the same figures for every row that both measured. Mismatch rows use 10 samples with fixed seeds at each corner. The held margins of the power_up wakes come from `signoff sim signoff/wacten.toml power_up --corner CORNER` on commit e2d6aaf.
+Every figure below comes from `signoff run signoff/wacten.toml` on commit 6b39a42 (2026-12-25), in which the drawn wk_bias, wk_ota and wk_hold are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. signoff labels a row "schematic" when any of its blocks is not drawn, and "configured" when all are. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The run ended SIGNOFF FAIL on three items that signoff/pending did not list yet (detect_30 and start_up_30 at slow, and a fault whose patch no longer reached the drawn follower); the pending list and the fault were brought in line after it.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Detect at 100 mVppd, nominal | asserted | asserted | asserted | asserted | met |
-| Detect at 30 mVppd, nominal | low | low | low | low | met |
-| Detect at 100 mVppd, 10 mismatch samples | all asserted | 10 of 10 | 10 of 10 | 10 of 10 | met |
-| Detect at 30 mVppd, 10 mismatch samples | all low | 10 of 10 | 6 of 10 | 8 of 10 | unmet at slow and fast |
-| Wake-up, EN to VALID | 250 ns or less | 87.7 ns | 87.7 ns | 87.7 ns | met |
-| Wake-up at slow (stretch) | 100 ns or less | | 87.7 ns | | met |
-| First wake after power-up, 100 mVppd | asserted | asserted (+129 mV) | asserted (+162 mV) | asserted (+97 mV) | met |
-| The wake after it, 30 mVppd | low | low (-91 mV) | low (-67 mV) | low (-68 mV) | met |
-| Rectifier step at 100 mVppd | 120 mV or more | 234 mV | 299 mV | 169 mV | met |
-| Follower error, 1.4 to 2.2 V output | 5 mV or less | | 0.53 mV | | met |
-| Unity-gain phase margin, worst loop | 55 degrees or more | 74.3 | 64.3 | 71.9 | met |
-| Active VDDA current, EN to VALID | 1.2 mA or less | 649 uA | | | met |
-| Power-down VDDA current after 2 us | 1 uA or less | | | 0.28 uA | met |
-| Model against transistors, wake-up | within 15% | | | | not built |
-| Detect at 60 mVppd after trim (stretch) | asserted | | | | not built |
-| Sequencer outputs unknown after reset (Icarus) | none | 0 | | | met |
-| Sequencer bench, route and slack | | | | | not built |
+| Row | Limit | Typical | Slow | Fast | Netlists | Status |
+|---|---|---|---|---|---|---|
+| Detect at 100 mVppd, nominal | asserted | asserted | asserted | asserted | drawn core | met |
+| Detect at 30 mVppd, nominal | low | low | asserted | low | drawn core | unmet at slow |
+| Detect at 100 mVppd, 10 mismatch samples | all asserted | 10 of 10 | 10 of 10 | 10 of 10 | drawn core | met |
+| Detect at 30 mVppd, 10 mismatch samples | all low | 10 of 10 | 0 of 10 | 7 of 10 | drawn core | unmet at slow and fast |
+| Wake-up, EN to VALID | 250 ns or less | 87.7 ns | 87.7 ns | 87.7 ns | drawn core | met |
+| Wake-up at slow (stretch) | 100 ns or less | | 87.7 ns | | drawn core | met |
+| First wake after power-up, 100 mVppd | asserted | asserted | asserted | asserted | drawn core | met |
+| The wake after it, 30 mVppd | low | low | asserted | low | drawn core | unmet at slow |
+| Rectifier step at 100 mVppd | 120 mV or more | 226 mV | 254 mV | 172 mV | drawn core | met |
+| Follower error, 1.4 to 2.2 V output | 5 mV or less | | 0.53 mV | | extracted | met |
+| Unity-gain phase margin, followers with the hold load | 55 degrees or more | 66.5 | 69.1 | 61.6 | extracted | met |
+| Active VDDA current, EN to VALID | 1.2 mA or less | 670 uA | | | drawn core | met |
+| Power-down VDDA current after 2 us | 1 uA or less | | | 0.27 uA | drawn core | met |
+| Model against transistors, wake-up | within 15% | | | | | not built |
+| Detect at 60 mVppd after trim (stretch) | asserted | | | | | not built |
+| Sequencer outputs unknown after reset (Icarus) | none | 0 | | | logic | met |
+| Sequencer bench, route and slack | | | | | | not built |
 
-Held ENV minus THR at the hold instant, nominal, for the worst wake of each kind, with the sigma of the 30 mVppd figure over the 10 samples of each corner, read from the same run's chain records by measure/wakeup.py:
+"Drawn core" means the extracted wk_bias, wk_ota and wk_hold with the other blocks from their schematics; "extracted" means every block of the testbench is drawn.
 
-| Corner | 100 mVppd | 30 mVppd | Sigma over samples | 30 mVppd margin in sigma |
+Held ENV minus THR at the hold instant, 4 ns after TRACK falls, for the worst nominal wake of each kind, with the mean and sigma over the 10 samples of each corner, read from the same run's chain records by measure/wakeup.py:
+
+| Corner | 100 mVppd | 30 mVppd | 30 mVppd over samples, mean and sigma | 30 mVppd margin in sigma |
 |---|---|---|---|---|
-| typical | +111 mV | -84 mV | 30 mV | 2.8 |
-| slow | +114 mV | -29 mV | 54 mV | 0.5 |
-| fast | +97 mV | -28 mV | 30 mV | 0.9 |
+| typical | +113 mV | -56 mV | -60 mV, 23 mV | 2.4 |
+| slow | +33 mV | +33 mV | +27 mV, 10 mV | none (asserts) |
+| fast | +66 mV | -9 mV | -15 mV, 21 mV | 0.4 |
 
-The project's own rows hold the budgets of the architecture and the cases of the design review.
+The project's own rows hold the budgets of the architecture and the cases of the design review, from the same run.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Bias lines at c6 against a 2 us wake (R8) | 1 mV or less | 35.7 mV | 52.2 mV | 41.8 mV | unmet |
-| Main minus replica gate common mode at c6 (R1, R13) | 0.1 mV or less | 0.29 mV | 5.79 mV | 1.30 mV | unmet |
-| Highest ENV at 100 mVppd (R2) | 2.3 V or less | | 2.11 V | | met |
-| ENV idle, 10 samples (R15) | 1.45 V or more | 1.22 to 2.19 V | 0.83 to 1.40 V | 1.33 to 2.19 V | unmet |
-| ENV at 100 mVppd, 10 samples (R15) | 2.2 V or less | 1.61 to 2.49 V | 1.52 to 2.43 V | 1.61 to 2.40 V | unmet |
-| Sigma of held ENV minus THR over the step, 10 samples (R14) | 6.7% or less | 9.2% | 11.5% | 11.2% | unmet |
-| Threshold at trim 1000 | 32 to 48% of the step | 64.2% | 52.1% | 62.4% | unmet |
-| Threshold span, trim 0000 and 1111 | 20% or less, 60% or more | 30.2%, 81.2% | 48.2%, 88.7% | 27.3%, 73.7% | unmet (low end) |
-| Threshold monotonic over the 16 codes (R4) | yes | yes | no | yes | unmet at slow |
-| VG at the hold after a 1 Vppd wake | 1 mV or less | 1.65 mV | 2.14 mV | 4.87 mV | unmet |
-| 30 mVppd wake after a 1 Vppd wake | low | low | asserted | asserted | unmet at slow and fast |
+| Bias lines at c6 against a 2 us wake (R8) | 1 mV or less | 26.6 mV | 62.7 mV | 25.0 mV | unmet |
+| Main minus replica gate common mode at c6 (R1, R13) | 0.1 mV or less | 0.55 mV | 5.74 mV | 1.34 mV | unmet |
+| Highest ENV at 100 mVppd (R2) | 2.3 V or less | | 1.94 V | | met |
+| ENV idle, 10 samples (R15) | 1.45 V or more | 1.23 to 2.04 V | 0.60 to 0.96 V | 1.61 to 2.36 V | unmet |
+| ENV at 100 mVppd, 10 samples (R15) | 2.2 V or less | 1.73 to 2.48 V | 1.55 to 2.34 V | 1.77 to 2.53 V | unmet |
+| Sigma of held ENV minus THR over the step, 10 samples (R14) | 6.7% or less | 22.7% | not measured | 20.2% | unmet |
+| VG driver loop of the drawn bias generator (R19) | 55 degrees or more | 76.0 | 58.5 | 74.1 | met |
+| Threshold at trim 1000 | 32 to 48% of the step | 54.2% | 35.0% | 57.1% | unmet at typical and fast |
+| Threshold span, trim 0000 and 1111 | 20% or less, 60% or more | 30.6%, 78.9% | 45.2%, 84.1% | 20.2%, 67.0% | unmet (low end) |
+| Threshold monotonic over the 16 codes (R4) | yes | yes | yes | yes | met |
+| VG at the hold after a 1 Vppd wake | 1 mV or less | 1.47 mV | 9.84 mV | 5.49 mV | unmet |
+| 30 mVppd wake after a 1 Vppd wake | low | asserted | asserted | asserted | unmet |
 | wk_lsup delay | 3 ns or less | 1.74 ns | 2.42 ns | 1.50 ns | met |
 | wk_lsup at slow with VDDA 3.6 V (R7) | switches, 3 ns or less | | 2.40 ns | | met |
 | Latch decision at 1 mV, worse sign (R5) | 3 ns or less | 1.86 ns | 1.83 ns | 1.94 ns | met |
@@ -68,9 +71,11 @@ The project's own rows hold the budgets of the architecture and the cases of the
 
 The largest input the IP takes is 1 Vppd; the overload rows judge a 30 mVppd wake 300 ns after a wake at that input.
 
-The drawn blocks were judged by `signoff run signoff/wk_hold.toml` and `signoff/wk_ota.toml` in the same CI run on a821c08. wk_hold passes DRC and LVS (1,081 um2), and its extracted layout gives a switch time constant of 0.39, 0.53 and 0.30 ns at typical, slow and fast (1 ns or less). wk_ota passes DRC and LVS (22,129 um2), and its extracted netlist, with wk_bias from the schematic in the same testbench, gives 65.8, 70.1 and 60.7 degrees of phase margin with the hold switch open (55 or more). signoff counts that row as schematic and leaves it open because wk_bias is not drawn.
+The 30 mVppd wake fails at slow because ENV and THR idle at 0.6 to 1.0 V there, below the followers' 1.4 V input floor, and VG is still 13 mV off at the hold (design review R13 and R15). The same rows were met at slow on the schematic core in the earlier run on a821c08. With only the follower and the hold drawn, the nominal 30 mVppd wake at slow already asserted (+20 mV, a `signoff sim` run of the chain at slow), and the drawn bias generator moves VG further from its settled value at the hold (note wk_bias-switching-tracks).
 
-Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on a821c08 took 29.4 minutes on 8 cores and 226 CPU minutes.
+The core is drawn: wk_bias (with its VG reference and driver), wk_ota and wk_hold, each placed from the kit's PCells by a KLayout script in layout/ and judged by a configuration of its own (signoff/wk_bias.toml, wk_ota.toml, wk_hold.toml) with DRC, LVS, rows on the extracted block and the project's own count of LU.b and the wide-line spacing rules (measure/layout_rules.py, every count 0). The layout fault row_ties_left_out (tests/faults/) leaves out the tie rows between device rows, and the LU.b count catches it. The whole-chain configuration simulates all three from their extracted netlists and every other block from its schematic, so signoff labels those rows schematic.
+
+Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical on the schematic core and 3.2 CPU minutes with the drawn wk_ota and wk_hold (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on a821c08 took 29.4 minutes on 8 cores and 226 CPU minutes.
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
@@ -92,7 +97,7 @@ make check
 | Icarus Verilog 13 | the sequencer inside ngspice (d_cosim with ivlng), and its logic tests |
 | IHP SG13G2 PDK under PDK_ROOT | sg13_hv devices, rppd, rhigh, cap_cmim and sg13g2_stdcell |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | the measurements that benches call, and their tests |
-| KLayout with the kit's PCells | the layout scripts in layout/ and the layout image |
+| KLayout with the kit's PCells, and its Python module (pip package klayout) | the layout scripts in layout/, the layout images and the rule counts of measure/layout_rules.py |
 
 The limits are a copy of the locked file in the project's shared folder (`rsync -rl --exclude pending ../shared/lock/ .`), checked by `signoff lock`.
 
@@ -106,4 +111,4 @@ Every deck runs with `method=gear reltol=1e-4 rshunt=1e12`. The shunt (1 pA/V on
 
 Every deck that holds the whole top starts from both supplies at zero (benches/ramp.inc, `tran ... uic`), releases RST_N once they are valid and lets the sequencer's park settle the bias, so no deck depends on a Newton start for its operating point. The clock reaches only the cosimulated sequencer's bridge, so it is fed through 50 ohm with 1 ns edges and no kit buffer; the chain clocks the sequencer only around each wake and gives the transient a 20 ns maximum step, because the sleeps carry no edges. A clock made in the logic domain would be cheaper, but the Icarus shim cannot step back when the analog solver rejects a step after a clock event, and the time reversal it then reports voids the run.
 
-The drawn blocks (wk_ota, wk_hold) are placed from the kit's PCells by the KLayout scripts in layout/, which `make layout` runs into build/gds/. Their configurations of kind analog (signoff/wk_ota.toml, signoff/wk_hold.toml) check DRC and LVS and simulate the extracted netlists; the whole-chain configuration still simulates their schematics.
+The drawn blocks (wk_bias, wk_ota, wk_hold) are placed from the kit's PCells by the KLayout scripts in layout/, which `make layout` runs into build/gds/; wk_bias takes its devices from its netlist through layout/netlist.py and stops with an error when a device is not placed. Switching nets (PON, PONB, VGEN, VGENB and the switched drains) are kept off the tracks and trunks beside the bias lines, because their drawn coupling kicked VBN and VCP at every wake (notes wk_ota-power-switch-tracks and wk_bias-switching-tracks). `make image` draws doc/images/wk_ota.png and wk_bias.png.
