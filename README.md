@@ -15,7 +15,7 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wacten.toml` on commit 6b39a42 (2026-12-25), in which the drawn wk_bias, wk_ota and wk_hold are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. signoff labels a row "schematic" when any of its blocks is not drawn, and "configured" when all are. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The run ended SIGNOFF FAIL on three items that signoff/pending did not list yet (detect_30 and start_up_30 at slow, and a fault whose patch no longer reached the drawn follower); the pending list and the fault were brought in line after it.
+Every figure below comes from `signoff run signoff/wacten.toml` on commit 6b39a42 (2026-12-25), in which the drawn wk_bias, wk_ota and wk_hold are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. signoff labels a row "schematic" when any of its blocks is not drawn, and "configured" when all are. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The run ended SIGNOFF FAIL on three items that signoff/pending did not list yet (detect_30 and start_up_30 at slow, and a fault whose patch no longer reached the drawn follower); the pending list and the fault were brought in line after it. The whole `bash .ci/run` in a clean clone of the next commit, cc64996, with an empty HOME, gave the same figure for every row, ended SIGNOFF OPEN for wacten and SIGNOFF PASS for wk_bias, wk_ota and wk_hold, and exited 0.
 
 | Row | Limit | Typical | Slow | Fast | Netlists | Status |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The 30 mVppd wake fails at slow because ENV and THR idle at 0.6 to 1.0 V there, 
 
 The core is drawn: wk_bias (with its VG reference and driver), wk_ota and wk_hold, each placed from the kit's PCells by a KLayout script in layout/ and judged by a configuration of its own (signoff/wk_bias.toml, wk_ota.toml, wk_hold.toml) with DRC, LVS, rows on the extracted block and the project's own count of LU.b and the wide-line spacing rules (measure/layout_rules.py, every count 0). The layout fault row_ties_left_out (tests/faults/) leaves out the tie rows between device rows, and the LU.b count catches it. The whole-chain configuration simulates all three from their extracted netlists and every other block from its schematic, so signoff labels those rows schematic.
 
-Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical on the schematic core and 3.2 CPU minutes with the drawn wk_ota and wk_hold (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on a821c08 took 29.4 minutes on 8 cores and 226 CPU minutes.
+Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical on the schematic core and 3.2 CPU minutes with the drawn wk_ota and wk_hold (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on cc64996 took 29.2 minutes on 8 cores and 225 CPU minutes.
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
