@@ -238,25 +238,6 @@ def tap_ring(block, x0, y0, x1, y1, net, kind="p"):
     block.tap(net, y)
 
 
-def well_ring_top(x0, y0, y1, width=1.0, steps=40):
-    """The first ring top at or above y1 that keeps the sides' end contacts 0.18 um from the corner pieces' contacts (Cnt.b).
-
-    The kit's ntap1 centres its contact column, so the end gap follows the side's length. A corner piece's last
-    contact sits 0.08 um inside its edge, which leaves the side's first contact 0.1 um to find.
-    """
-    scratch = pya.Layout()
-    scratch.technology_name = "sg13g2"
-    scratch.dbu = 0.001
-    for _ in range(steps):
-        cell = scratch.create_cell("ntap1", "SG13_dev", {"w": f"{round(y1 - y0 - 2 * width, 2)}u", "l": f"{width}u"})
-        cont = pya.Region(cell.begin_shapes_rec(scratch.layer(6, 0))).bbox()
-        activ = pya.Region(cell.begin_shapes_rec(scratch.layer(1, 0))).bbox()
-        if cont.left - activ.left >= 100:
-            return y1
-        y1 = round(y1 + 0.01, 2)
-    raise RuntimeError(f"no well ring top found above {y1} for the ring at {x0}, {y0}")
-
-
 def trunks(block, nets, x0, pitch=TRUNK_PITCH):
     """Trunks side by side; a Shield in the list is a quiet trunk of its net, and None an empty place."""
     for index, net in enumerate(nets):
@@ -362,8 +343,6 @@ class Group:
             self.placed.append((row, y_row - 1.3, y_sd, gate_nets, sd_nets))
             y = y_sd + (len(sd_nets) - 1) * TRACK_PITCH + 1.2
         self.y1 = y - 1.2 + 1.0 + 0.5
-        if self.kind == "p":
-            self.y1 = well_ring_top(self.x0, self.y0, self.y1)
         self.x1 = self.x0 + 4.0 + max(row.width() for row, *_ in self.rows)
         return self.x1, self.y1
 

@@ -103,7 +103,10 @@ def wide_spacing_misses(layout, top, layers, width, run, space):
 
 def count(path):
     """Violation count of every rule in RULES for the GDS at path."""
-    layout, top = load(path)
+    return measure(path, *load(path))
+
+
+def measure(path, layout, top):
     for name in ("activ", "metal1"):
         if region(layout, top, name).is_empty():
             raise RuleError(f"{path}: nothing drawn on {name}, so the rules cannot be measured")
@@ -134,9 +137,9 @@ def main(argv):
     arguments.add_argument("--netlist", help="the cell's extracted netlist, whose subcircuit the GDS must hold")
     options = arguments.parse_args(argv)
     try:
-        counts = count(options.gds)
+        layout, top = load(options.gds)
+        counts = measure(options.gds, layout, top)
         if options.netlist:
-            layout, top = load(options.gds)
             if top.name not in extracted_cells(options.netlist):
                 raise RuleError(f"{options.gds}: top cell {top.name} is not the cell extracted in {options.netlist}")
     except RuleError as exc:
