@@ -15,14 +15,14 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wacten.toml` on commit 6b39a42 (2026-12-25), in which the drawn wk_bias, wk_ota and wk_hold are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. signoff labels a row "schematic" when any of its blocks is not drawn, and "configured" when all are. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The run ended SIGNOFF FAIL on three items that signoff/pending did not list yet (detect_30 and start_up_30 at slow, and a fault whose patch no longer reached the drawn follower); the pending list and the fault were brought in line after it. The whole `bash .ci/run` in a clean clone of the next commit, cc64996, with an empty HOME, gave the same figure for every row, ended SIGNOFF OPEN for wacten and SIGNOFF PASS for wk_bias, wk_ota and wk_hold, and exited 0.
+Every figure below comes from the whole `bash .ci/run` in a clean clone of commit 327c4ed with an empty HOME (2026-12-26), in which the drawn wk_bias, wk_ota and wk_hold are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. signoff labels a row "schematic" when any of its blocks is not drawn, and "configured" when all are. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The run ended SIGNOFF OPEN for wacten, with every failure listed in signoff/pending, and SIGNOFF PASS for wk_bias, wk_ota and wk_hold, and exited 0. An earlier whole run on 6b39a42 gave the same nominal figures; its mismatch samples differed, because the samples follow the order of the devices in the extracted netlists, which the later tap-ring change moved.
 
 | Row | Limit | Typical | Slow | Fast | Netlists | Status |
 |---|---|---|---|---|---|---|
 | Detect at 100 mVppd, nominal | asserted | asserted | asserted | asserted | drawn core | met |
 | Detect at 30 mVppd, nominal | low | low | asserted | low | drawn core | unmet at slow |
 | Detect at 100 mVppd, 10 mismatch samples | all asserted | 10 of 10 | 10 of 10 | 10 of 10 | drawn core | met |
-| Detect at 30 mVppd, 10 mismatch samples | all low | 10 of 10 | 0 of 10 | 7 of 10 | drawn core | unmet at slow and fast |
+| Detect at 30 mVppd, 10 mismatch samples | all low | 10 of 10 | 0 of 10 | 7 of 10 (5, 6, 8 assert) | drawn core | unmet at slow and fast |
 | Wake-up, EN to VALID | 250 ns or less | 87.7 ns | 87.7 ns | 87.7 ns | drawn core | met |
 | Wake-up at slow (stretch) | 100 ns or less | | 87.7 ns | | drawn core | met |
 | First wake after power-up, 100 mVppd | asserted | asserted | asserted | asserted | drawn core | met |
@@ -43,9 +43,9 @@ Held ENV minus THR at the hold instant, 4 ns after TRACK falls, for the worst no
 
 | Corner | 100 mVppd | 30 mVppd | 30 mVppd over samples, mean and sigma | 30 mVppd margin in sigma |
 |---|---|---|---|---|
-| typical | +113 mV | -56 mV | -60 mV, 23 mV | 2.4 |
-| slow | +33 mV | +33 mV | +27 mV, 10 mV | none (asserts) |
-| fast | +66 mV | -9 mV | -15 mV, 21 mV | 0.4 |
+| typical | +112 mV | -56 mV | -57 mV, 21 mV | 2.7 |
+| slow | +34 mV | +33 mV | +26 mV, 11 mV | none (asserts) |
+| fast | +66 mV | -9 mV | -9 mV, 20 mV | 0.5 |
 
 The project's own rows hold the budgets of the architecture and the cases of the design review, from the same run.
 
@@ -54,9 +54,9 @@ The project's own rows hold the budgets of the architecture and the cases of the
 | Bias lines at c6 against a 2 us wake (R8) | 1 mV or less | 26.6 mV | 62.7 mV | 25.0 mV | unmet |
 | Main minus replica gate common mode at c6 (R1, R13) | 0.1 mV or less | 0.55 mV | 5.74 mV | 1.34 mV | unmet |
 | Highest ENV at 100 mVppd (R2) | 2.3 V or less | | 1.94 V | | met |
-| ENV idle, 10 samples (R15) | 1.45 V or more | 1.23 to 2.04 V | 0.60 to 0.96 V | 1.61 to 2.36 V | unmet |
-| ENV at 100 mVppd, 10 samples (R15) | 2.2 V or less | 1.73 to 2.48 V | 1.55 to 2.34 V | 1.77 to 2.53 V | unmet |
-| Sigma of held ENV minus THR over the step, 10 samples (R14) | 6.7% or less | 22.7% | not measured | 20.2% | unmet |
+| ENV idle, 10 samples (R15) | 1.45 V or more | 1.26 to 2.42 V | 0.57 to 1.28 V | 1.63 to 2.73 V | unmet |
+| ENV at 100 mVppd, 10 samples (R15) | 2.2 V or less | 1.80 to 2.76 V | 1.63 to 2.63 V | 1.84 to 2.89 V | unmet |
+| Sigma of held ENV minus THR over the step, 10 samples (R14) | 6.7% or less | 54.4% | not measured | 34.1% | unmet |
 | VG driver loop of the drawn bias generator (R19) | 55 degrees or more | 76.0 | 58.5 | 74.1 | met |
 | Threshold at trim 1000 | 32 to 48% of the step | 54.2% | 35.0% | 57.1% | unmet at typical and fast |
 | Threshold span, trim 0000 and 1111 | 20% or less, 60% or more | 30.6%, 78.9% | 45.2%, 84.1% | 20.2%, 67.0% | unmet (low end) |
@@ -75,7 +75,7 @@ The 30 mVppd wake fails at slow because ENV and THR idle at 0.6 to 1.0 V there, 
 
 The core is drawn: wk_bias (with its VG reference and driver), wk_ota and wk_hold, each placed from the kit's PCells by a KLayout script in layout/ and judged by a configuration of its own (signoff/wk_bias.toml, wk_ota.toml, wk_hold.toml) with DRC, LVS, rows on the extracted block and the project's own count of LU.b and the wide-line spacing rules (measure/layout_rules.py, every count 0). The layout fault row_ties_left_out (tests/faults/) leaves out the tie rows between device rows, and the LU.b count catches it. The whole-chain configuration simulates all three from their extracted netlists and every other block from its schematic, so signoff labels those rows schematic.
 
-Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical on the schematic core and 3.2 CPU minutes with the drawn wk_ota and wk_hold (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on cc64996 took 29.2 minutes on 8 cores and 225 CPU minutes.
+Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical on the schematic core and 3.2 CPU minutes with the drawn wk_ota and wk_hold (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on 327c4ed took 31.5 minutes on 8 cores and 239 CPU minutes.
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
