@@ -71,7 +71,7 @@ The project's own rows hold the budgets of the architecture and the cases of the
 
 The largest input the IP takes is 1 Vppd; the overload rows judge a 30 mVppd wake 300 ns after a wake at that input.
 
-The 30 mVppd wake fails at slow because ENV and THR idle at 0.6 to 1.0 V there, below the followers' 1.4 V input floor, and VG is still 13 mV off at the hold (design review R13 and R15). The same rows were met at slow on the schematic core in the earlier run on a821c08. With only the follower and the hold drawn, the nominal 30 mVppd wake at slow already asserted (+20 mV, a `signoff sim` run of the chain at slow), and the drawn bias generator moves VG further from its settled value at the hold (note wk_bias-switching-tracks).
+The 30 mVppd wake fails at slow because ENV and THR idle at 0.6 to 1.3 V there over the samples, below the followers' 1.4 V input floor, and VG is still 13 mV off at the hold (design review R13 and R15). The same rows were met at slow on the schematic core in the earlier run on a821c08. With only the follower and the hold drawn, the nominal 30 mVppd wake at slow already asserted (+20 mV, a `signoff sim` run of the chain at slow), and the drawn bias generator moves VG further from its settled value at the hold (note wk_bias-switching-tracks).
 
 The core is drawn: wk_bias (with its VG reference and driver), wk_ota and wk_hold, each placed from the kit's PCells by a KLayout script in layout/ and judged by a configuration of its own (signoff/wk_bias.toml, wk_ota.toml, wk_hold.toml) with DRC, LVS, rows on the extracted block and the project's own count of LU.b and the wide-line spacing rules (measure/layout_rules.py, every count 0). The layout fault row_ties_left_out (tests/faults/) leaves out the tie rows between device rows, and the LU.b count catches it. The whole-chain configuration simulates all three from their extracted netlists and every other block from its schematic, so signoff labels those rows schematic.
 
