@@ -12,7 +12,7 @@ CROSSINGS_CONFIG := signoff/crossings/wacten_crossings.toml
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := rect ladder ota_dc ota_loop bias latch lsup
 
-.PHONY: all chain cosim layout image test signoff check clean crossings
+.PHONY: all chain cosim layout image plots test signoff check clean crossings
 
 all: chain
 
@@ -42,6 +42,16 @@ image: build/gds/wk_ota.gds build/gds/wk_bias.gds
 	GDS=build/gds/wk_ota.gds PNG=doc/images/wk_ota.png klayout -zz -r layout/png.py
 	GDS=build/gds/wk_bias.gds PNG=doc/images/wk_bias.png klayout -zz -r layout/png.py
 
+DATASHEET_CONFIG := signoff/datasheet/wacten_datasheet.toml
+
+# datasheet curves, from runs that CI does not make
+plots: $(COSIM) layout
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) ota_dc --corner slow --samples 0
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) ota_loop --corner typical --samples 0
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) noise --corner typical --samples 0
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) chain --corner typical --samples 0
+	$(PYTHON) doc/plots.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -58,15 +68,15 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/chain.log
 build/crossings/%.log: $(COSIM)
 	mkdir -p $(dir $@)
 	status=0; for corner in $(CROSSING_CORNERS); do \
-	  echo "== $* at $$corner: $(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $$corner"; \
-	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $$corner || status=1; \
+	  echo "== $* at $$corner: $(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $$corner --samples 0"; \
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $$corner --samples 0 || status=1; \
 	done > $@.part 2>&1; mv $@.part $@; exit $$status
 
 # the whole chain at the up-shifter's hardest crossing only
 build/crossings/chain.log: $(COSIM)
 	mkdir -p $(dir $@)
 	{ echo "== chain at slow_cold_high: $(SIGNOFF) sim $(CROSSINGS_CONFIG) chain --corner slow_cold_high"; \
-	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) chain --corner slow_cold_high; } > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) chain --corner slow_cold_high --samples 0; } > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
 
 clean:
 	rm -rf build

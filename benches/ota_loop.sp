@@ -96,6 +96,14 @@ foreach case 1c 2c 3c 1o 2o 3o
   end
 end
 
+* loop gain of the tracking follower at 1.8 V, for the datasheet
+let loop_gain = -v(out2c)/v(inn2c)
+let loop_db = db(loop_gain)
+let loop_phase = 180 + cph(loop_gain)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_db loop_phase
+
 let gbw_mhz = gbw/1e6
 echo "pm_deg = $&pmf"
 echo "gbw_mhz = $&gbw_mhz"
