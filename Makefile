@@ -70,3 +70,7 @@ build/crossings/chain.log: $(COSIM)
 
 clean:
 	rm -rf build
+
+.PHONY: flow
+flow:
+	sh flow/seq_flow.sh
