@@ -112,3 +112,16 @@ Every deck runs with `method=gear reltol=1e-4 rshunt=1e12`. The shunt (1 pA/V on
 Every deck that holds the whole top starts from both supplies at zero (benches/ramp.inc, `tran ... uic`), releases RST_N once they are valid and lets the sequencer's park settle the bias, so no deck depends on a Newton start for its operating point. The clock reaches only the cosimulated sequencer's bridge, so it is fed through 50 ohm with 1 ns edges and no kit buffer; the chain clocks the sequencer only around each wake and gives the transient a 20 ns maximum step, because the sleeps carry no edges. A clock made in the logic domain would be cheaper, but the Icarus shim cannot step back when the analog solver rejects a step after a clock event, and the time reversal it then reports voids the run.
 
 The drawn blocks (wk_bias, wk_ota, wk_hold) are placed from the kit's PCells by the KLayout scripts in layout/, which `make layout` runs into build/gds/; wk_bias takes its devices from its netlist through layout/netlist.py and stops with an error when a device is not placed. Switching nets (PON, PONB, VGEN, VGENB and the switched drains) are kept off the tracks and trunks beside the bias lines, because their drawn coupling kicked VBN and VCP at every wake (notes wk_ota-power-switch-tracks and wk_bias-switching-tracks). `make image` draws doc/images/wk_ota.png and wk_bias.png.
+
+## Sequencer implementation
+
+The sequencer (rtl/wk_seq.sv, the same source that the chain cosimulates) is taken from RTL to a routed layout by the stock OpenROAD flow for ihp-sg13g2 at 100 MHz. `sh flow/seq_flow.sh` (or `make flow`) runs the flow into build/flow/ on two cores, with its settings in flow/wk_seq/config.mk and its constraints in flow/wk_seq/constraint.sdc. The flow repairs timing at the slow and fast corners together, with a 5% derate on every cell and net. Input and output budgets of 2 ns are counted from the mean clock arrival at the registers, so timing is repaired again once the clock tree is built. RST_N is asserted asynchronously and released through the two-stage synchroniser, so its path carries a one-period bound and no hold check.
+
+The figures are read from the final layout (6_final.odb). The route violations are the count of the router's own checker on that layout, with the fillers placed before detailed routing. Each corner is timed in an OpenROAD session of its own with only its own Liberty loaded, on parasitics extracted by OpenRCX with the platform's rules and scaled by 1.11 at slow and 0.89 at fast. The script stops with an error when a report is missing or cannot be read. The signoff bench seq_flow runs it for the rows sequencer_route, sequencer_setup_slack and sequencer_hold_slack.
+
+| Corner | Liberty | Setup slack (ns) | Hold slack (ns) | Route violations | Cells | Cell area (um²) |
+|---|---|---|---|---|---|---|
+| slow | 1.08 V, 125 °C | 2.262 | 0.320 | 0 | 111 | 1934 |
+| fast | 1.32 V, -40 °C | 2.574 | 0.100 | 0 | 111 | 1934 |
+
+These figures come from `signoff sim signoff/wacten.toml seq_flow` on commit 172263e, which took 53 s of user and 9 s of system CPU time in 60 s. The cell count excludes fillers and includes the port and clock buffers. The die is 111 um square, and the cells fill 36% of the core. The worst setup path runs from the falling-edge register behind STROBE to its output, which has half a period less its 2 ns budget. The worst hold path is EN into the served register at fast, repaired to the flow's 0.1 ns margin. Synthesis merges VALID with the served register, which holds the same value.
