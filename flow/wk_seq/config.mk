@@ -19,7 +19,7 @@ export SETUP_SLACK_MARGIN = 0.2
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# input budgets count from the built tree, so timing is repaired after the sdc is read again
+# port budgets count from the built tree, so timing is repaired after the sdc is read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQ_ROOT)/flow/wk_seq/post_cts.tcl
 
@@ -27,6 +27,7 @@ export POST_CTS_TCL = $(SEQ_ROOT)/flow/wk_seq/post_cts.tcl
 export MAKE_TRACKS = $(SEQ_ROOT)/flow/wk_seq/tracks.tcl
 export FASTROUTE_TCL = $(SEQ_ROOT)/flow/wk_seq/fastroute.tcl
 
-# Fillers go in before detailed routing so that its DRC count covers them. Decap cells are left out.
+# Fillers go in before detailed routing so that its DRC count covers them. Decap cells are
+# left out because they break the kit's rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(SEQ_ROOT)/flow/wk_seq/fillers.tcl

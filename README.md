@@ -124,4 +124,4 @@ The figures are read from the final layout (6_final.odb). The route violations a
 | slow | 1.08 V, 125 °C | 2.262 | 0.320 | 0 | 111 | 1934 |
 | fast | 1.32 V, -40 °C | 2.574 | 0.100 | 0 | 111 | 1934 |
 
-These figures come from `signoff sim signoff/wacten.toml seq_flow` on commit 172263e, which took 53 s of user and 9 s of system CPU time in 60 s. The cell count excludes fillers and includes the port and clock buffers. The die is 111 um square, and the cells fill 36% of the core. The worst setup path runs from the falling-edge register behind STROBE to its output, which has half a period less its 2 ns budget. The worst hold path is EN into the served register at fast, repaired to the flow's 0.1 ns margin. Synthesis merges VALID with the served register, which holds the same value.
+These figures come from `signoff sim signoff/wacten.toml seq_flow` on commit 172263e, which took 53 s of user and 9 s of system CPU time in 60 s. The cell count excludes fillers and includes the port and clock buffers. The die is 111 um square, and the cells fill 36% of the core. The worst setup path runs from the falling-edge register behind STROBE to its output, which has half a period to meet its 2 ns budget. The worst hold path is EN into the served register at fast, repaired to the flow's 0.1 ns margin. Synthesis merges VALID with the served register, which holds the same value.
