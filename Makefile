@@ -70,3 +70,8 @@ build/crossings/chain.log: $(COSIM)
 
 clean:
 	rm -rf build
+
+# chain model sweeps at every corner, not run by CI
+.PHONY: model-sweeps
+model-sweeps: $(COSIM) layout
+	$(PYTHON) -m benches.model_sweep

@@ -1,0 +1,182 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+CONFIG = "signoff/wacten.toml"
+CORNERS = ("typical", "slow", "fast")
+FOLDER = ROOT / "build/model_sweeps"
+DOCUMENT = ROOT / "doc/model.md"
+COMMAND = "make model-sweeps"
+
+SOURCES = [
+    "model/wk_model_pkg.sv",
+    "model/wk_shift_model.sv",
+    "model/wk_rect_model.sv",
+    "model/wk_replica_model.sv",
+    "model/wk_follower_model.sv",
+    "model/wk_latch_model.sv",
+    "model/wacten_model.sv",
+    "rtl/wk_seq.sv",
+    "model/tb/sweep_tb.sv",
+]
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+AMPLITUDE = re.compile(r"^amplitude_mvppd = (\S+) det = (\d) margin_mv = (\S+)$", re.M)
+TRIM = re.compile(r"^trim = (\d+) thr_mv = (\S+)$", re.M)
+
+INTRODUCTION = """# Chain model
+
+The chain model is a real-number SystemVerilog description of the Wacten signal path (model/), run with the sequencer RTL (rtl/wk_seq.sv) under Verilator. Each analog block is a module that follows its equation, and every value that sets a figure is a plusarg fitted from transistor runs of the blocks at the same corner, so the model carries no numbers of its own.
+
+| Module | Behaviour | Parameters |
+|---|---|---|
+| wk_rect_model | ENV settles with one time constant onto idle + gain A^2 while PON is high, A in Vppd, and onto the off level while PON is low | rect_idle_v, rect_gain_v_per_v2, rect_tau_ns, rect_off_v |
+| wk_replica_model | THR settles the same way onto idle + offset + slope times the trim code | ladder_offset_v, ladder_slope_v |
+| wk_follower_model | the held node moves toward its input plus the offset with a time constant, limited to the slew rate, while TRACK and PON are high, and holds while TRACK is low | follower_slew_v_per_ns, follower_tau_ns, follower_offset_v, follower_start_v |
+| wk_latch_model | on STROBE rising, the sign of ENV minus THR minus the offset appears after the decision time at 1 mV plus tau ln(1 mV / overdrive) | latch_offset_v, latch_decide_ns, latch_tau_ns |
+| wk_shift_model | transport delay of each level shifter | lsup_delay_ns, lsdn_delay_ns |
+| wacten_model | the top, with the IP's logic pins and the input amplitude in mVppd | |
+
+## Fits
+
+The command bench `model` simulates short block decks at each corner (benches/model_rect.sp, model_follower.sp and model_latch.sp) with the drawn wk_bias, wk_ota and wk_hold extracted and the other blocks from their schematics, and fits the parameters with measure/model_fit.py. The rectifier's idle level and gain come from ENV at the hold instant, 60 ns after PON rises, at 0, 30 and 100 mVppd, and its time constant from the 63% point of the 100 mVppd trace. The ladder line comes from THR minus the quiet ENV at the hold for trim codes 1000, 0000 and 1111. The follower's slew, time constant and offset come from 0.8 V steps up and down, and the latch's offset, decision time and regeneration time constant from its decision times at +1, -1, +10 and -10 mV.
+
+The bench then runs the model and one transistor wake deck (benches/model_wake.sp, the power-up, the park and two wakes of the chain deck at 100 and then 30 mVppd) and compares them. wake_err_pct is the larger difference in the time from EN rising to VALID rising, in percent of the transistors' time. margin_err_pct is the larger difference in held ENV minus THR, 4 ns after TRACK falls, in percent of the transistors' 100 mVppd step from the rectifier deck.
+
+## Sweeps
+
+The sweeps below are written by `{command}`, which runs the model bench at each corner and then the model alone (model/tb/sweep_tb.sv) with that corner's fitted parameters. Every wake starts after the park, with the trim at 1000 for the amplitude sweep and with no input for the trim sweep. The figures are model figures, fitted from extracted wk_bias, wk_ota and wk_hold and schematic other blocks.
+"""
+
+
+def run(command, log):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    return result
+
+
+def build():
+    command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "--top-module", "sweep_tb",
+               "--Mdir", str(FOLDER / "obj"), "-o", "sweep_tb"] + SOURCES
+    result = run(command, FOLDER / "build.log")
+    if result.returncode != 0:
+        raise SystemExit(f"the sweep model did not build, see {FOLDER / 'build.log'}")
+    return FOLDER / "obj/sweep_tb"
+
+
+def corner_sweep(corner, binary):
+    """The bench's figures and the model's sweeps at one corner, or the reason that there are none."""
+    bench = run(["signoff", "sim", CONFIG, "model", "--corner", corner], FOLDER / f"{corner}.bench.log")
+    figures_path = ROOT / f"build/signoff/wacten.sim.model/spec/model/{corner}"
+    plusargs = figures_path / "model.plusargs"
+    command_log = figures_path / "command.log"
+    figures = dict(FIGURE.findall(command_log.read_text())) if command_log.is_file() else {}
+    if not plusargs.is_file():
+        return {"figures": figures, "failure": f"the model bench wrote no parameters (exit {bench.returncode})"}
+    (FOLDER / f"{corner}.plusargs").write_text(plusargs.read_text())
+    arguments = [line for line in plusargs.read_text().splitlines() if line.startswith("+")]
+    result = run([str(binary)] + arguments, FOLDER / f"{corner}.sweep.log")
+    amplitudes = [(float(a), int(d), float(m)) for a, d, m in AMPLITUDE.findall(result.stdout)]
+    trims = [(int(code), float(thr)) for code, thr in TRIM.findall(result.stdout)]
+    failure = None
+    if result.returncode != 0 or not amplitudes or len(trims) != 16:
+        failure = f"the sweep run failed (exit {result.returncode}), see {FOLDER.relative_to(ROOT)}/{corner}.sweep.log"
+    elif bench.returncode != 0:
+        failure = f"signoff sim exited {bench.returncode}, see {FOLDER.relative_to(ROOT)}/{corner}.bench.log"
+    return {"figures": figures, "amplitudes": amplitudes, "trims": trims, "failure": failure}
+
+
+def detection_edge(amplitudes):
+    """Lowest amplitude above which every wake asserts DET, and whether the decisions are monotonic."""
+    asserted = [amplitude for amplitude, decision, _ in amplitudes if decision]
+    if not asserted:
+        return None, True
+    edge = min(asserted)
+    monotonic = all(decision for amplitude, decision, _ in amplitudes if amplitude >= edge)
+    return edge, monotonic
+
+
+def document(results):
+    lines = [INTRODUCTION.format(command=COMMAND)]
+
+    lines.append("### Model bench at each corner\n")
+    names = ["wake_err_pct", "margin_err_pct", "margin_100_model_mv", "margin_100_tran_mv", "margin_30_model_mv",
+             "margin_30_tran_mv", "step_100_mv", "rect_idle_v", "rect_gain_mv_per_mvppd2", "rect_tau_ns",
+             "ladder_offset_mv", "ladder_slope_mv", "thr_mid_model_pct", "follower_slew_v_per_us", "follower_tau_ns",
+             "follower_offset_mv", "latch_offset_mv", "latch_decide_ns", "latch_tau_ns", "lsup_delay_ns", "lsdn_delay_ns"]
+    lines.append("| Figure | " + " | ".join(CORNERS) + " |")
+    lines.append("|---|" + "---|" * len(CORNERS))
+    for name in names:
+        row = [results[corner]["figures"].get(name, "none") for corner in CORNERS]
+        lines.append(f"| {name} | " + " | ".join(row) + " |")
+    lines.append("")
+    lines.append("margin and step figures are in mV, margin_100_tran_mv and margin_30_tran_mv come from the transistor wake deck, and the other figures from the fits.\n")
+
+    failures = [f"- {corner}: {results[corner]['failure']}" for corner in CORNERS if results[corner].get("failure")]
+    if failures:
+        lines.append("### Failures\n")
+        lines += failures
+        lines.append("")
+
+    lines.append("### Detection against amplitude\n")
+    lines.append("Held ENV minus THR in mV and the decision (1 is DET asserted) at trim 1000.\n")
+    lines.append("| Amplitude (mVppd) | " + " | ".join(CORNERS) + " |")
+    lines.append("|---|" + "---|" * len(CORNERS))
+    table = {corner: {a: (d, m) for a, d, m in results[corner].get("amplitudes", [])} for corner in CORNERS}
+    amplitudes = sorted({a for corner in CORNERS for a in table[corner]})
+    for amplitude in amplitudes:
+        cells = []
+        for corner in CORNERS:
+            if amplitude in table[corner]:
+                decision, margin = table[corner][amplitude]
+                cells.append(f"{margin:+.1f}, {decision}")
+            else:
+                cells.append("none")
+        lines.append(f"| {amplitude:.0f} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for corner in CORNERS:
+        edge, monotonic = detection_edge(results[corner].get("amplitudes", []))
+        if not results[corner].get("amplitudes"):
+            lines.append(f"- {corner}: no sweep.")
+        elif edge is None:
+            lines.append(f"- {corner}: DET is never asserted up to 200 mVppd.")
+        else:
+            lines.append(f"- {corner}: DET is asserted from {edge:.0f} mVppd" + ("" if monotonic else ", but not at every amplitude above it") + ".")
+    lines.append("")
+
+    lines.append("### Threshold against trim code\n")
+    lines.append("Held THR minus the held quiet ENV in mV, and as a share of the fitted 100 mVppd step.\n")
+    lines.append("| Trim | " + " | ".join(CORNERS) + " |")
+    lines.append("|---|" + "---|" * len(CORNERS))
+    for code in range(16):
+        cells = []
+        for corner in CORNERS:
+            trims = dict(results[corner].get("trims", []))
+            step = results[corner]["figures"].get("rect_gain_mv_per_mvppd2")
+            if code in trims and step is not None:
+                share = 100 * trims[code] / (float(step) * 1e4)
+                cells.append(f"{trims[code]:.1f} ({share:.1f}%)")
+            else:
+                cells.append("none")
+        lines.append(f"| {code:04b} | " + " | ".join(cells) + " |")
+    lines.append("")
+    DOCUMENT.write_text("\n".join(lines))
+
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    binary = build()
+    results = {corner: corner_sweep(corner, binary) for corner in CORNERS}
+    document(results)
+    failed = [corner for corner in CORNERS if results[corner].get("failure")]
+    if failed:
+        print(f"model sweeps failed at {', '.join(failed)}; written to {DOCUMENT.relative_to(ROOT)}", file=sys.stderr)
+        return 1
+    print(f"model sweeps written to {DOCUMENT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
