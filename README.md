@@ -32,10 +32,11 @@ Every figure below comes from the whole `bash .ci/run` in a clean clone of commi
 | Unity-gain phase margin, followers with the hold load | 55 degrees or more | 66.5 | 69.1 | 61.6 | extracted | met |
 | Active VDDA current, EN to VALID | 1.2 mA or less | 670 uA | | | drawn core | met |
 | Power-down VDDA current after 2 us | 1 uA or less | | | 0.27 uA | drawn core | met |
-| Model against transistors, wake-up | within 15% | | | | | not built |
+| Model against transistors, wake-up | within 15% | 0.38% | 0.03% | 0.45% | model, drawn core | met |
 | Detect at 60 mVppd after trim (stretch) | asserted | | | | | not built |
 | Sequencer outputs unknown after reset (Icarus) | none | 0 | | | logic | met |
-| Sequencer bench, route and slack | | | | | | not built |
+| Sequencer bench around the model | no failure | 0 of 395 checks | | | model | met |
+| Sequencer route and slack | | | | | | not built |
 
 "Drawn core" means the extracted wk_bias, wk_ota and wk_hold with the other blocks from their schematics; "extracted" means every block of the testbench is drawn.
 
@@ -68,6 +69,8 @@ The project's own rows hold the budgets of the architecture and the cases of the
 | Latch decision at 1 mV, worse sign (R5) | 3 ns or less | 1.86 ns | 1.83 ns | 1.94 ns | met |
 | wk_lsdn delay | 3 ns or less | 0.64 ns | 1.12 ns | 0.47 ns | met |
 | Sequencer bench in Icarus, aborts and park | no failure | 0 | | | met |
+| Model against transistors, held ENV minus THR | 10% of the step or less | 42.2% | 49.8% | 31.4% | unmet |
+| Model decision at 100 mVppd | asserted | asserted | asserted | asserted | met |
 
 The largest input the IP takes is 1 Vppd; the overload rows judge a 30 mVppd wake 300 ns after a wake at that input.
 
@@ -76,6 +79,8 @@ The 30 mVppd wake fails at slow because ENV and THR idle at 0.6 to 1.3 V there o
 The core is drawn: wk_bias (with its VG reference and driver), wk_ota and wk_hold, each placed from the kit's PCells by a KLayout script in layout/ and judged by a configuration of its own (signoff/wk_bias.toml, wk_ota.toml, wk_hold.toml) with DRC, LVS, rows on the extracted block and the project's own count of LU.b and the wide-line spacing rules (measure/layout_rules.py, every count 0). The layout fault row_ties_left_out (tests/faults/) leaves out the tie rows between device rows, and the LU.b count catches it. The whole-chain configuration simulates all three from their extracted netlists and every other block from its schematic, so signoff labels those rows schematic.
 
 Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical on the schematic core and 3.2 CPU minutes with the drawn wk_ota and wk_hold (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on 327c4ed took 31.5 minutes on 8 cores and 239 CPU minutes.
+
+The model rows and the sequencer bench around the model come from `signoff sim signoff/wacten.toml model --corner CORNER` at each corner and `signoff sim signoff/wacten.toml seq_bench` on commit 87fa371, not from the whole CI run. The model's parameters are fitted from block decks with the drawn core extracted, and its wake is compared with a transistor wake deck of the whole IP. One model run took 5.0, 5.3 and 5.2 CPU minutes at typical, slow and fast. The model and its fits are described in doc/model.md, together with the model's sweeps of detection against amplitude and of the threshold against the trim code, which `make model-sweeps` writes.
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
@@ -86,7 +91,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs the unit tests, builds the cosimulated sequencer and the drawn blocks' GDS, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. `make` runs the whole chain at the typical corner and prints the decisions and the wake-up time. `make crossings` runs each block's shortest bench at the crossings outside the three corners (signoff/crossings/wacten_crossings.toml, which CI does not run) into build/crossings/.
+`make check` runs the unit tests, builds the cosimulated sequencer and the drawn blocks' GDS, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. `make` runs the whole chain at the typical corner and prints the decisions and the wake-up time. `make model-sweeps` runs the model bench at every corner and the model's sweeps into doc/model.md, which CI does not run. `make crossings` runs each block's shortest bench at the crossings outside the three corners (signoff/crossings/wacten_crossings.toml, which CI does not run) into build/crossings/.
 
 ## Tools
 
@@ -95,6 +100,7 @@ make check
 | signoff | the project's sign-off: runs every bench at every corner and mismatch sample and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with XSPICE d_cosim | every circuit simulation |
 | Icarus Verilog 13 | the sequencer inside ngspice (d_cosim with ivlng), and its logic tests |
+| Verilator 5 | the real-number chain model with the sequencer RTL (model/), its bench and its sweeps |
 | IHP SG13G2 PDK under PDK_ROOT | sg13_hv devices, rppd, rhigh, cap_cmim and sg13g2_stdcell |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | the measurements that benches call, and their tests |
 | KLayout with the kit's PCells, and its Python module (pip package klayout) | the layout scripts in layout/, the layout images and the rule counts of measure/layout_rules.py |
