@@ -48,6 +48,7 @@ def expand(path, environment):
 def simulate(name, folder, environment, record):
     deck = folder / f"{name}.sp"
     deck.write_text(expand(ROOT / "benches" / f"{name}.sp", environment) + "\n")
+    (folder / record).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)

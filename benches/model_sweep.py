@@ -22,7 +22,6 @@ SOURCES = [
     "model/tb/sweep_tb.sv",
 ]
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 AMPLITUDE = re.compile(r"^amplitude_mvppd = (\S+) det = (\d) margin_mv = (\S+)$", re.M)
 TRIM = re.compile(r"^trim = (\d+) thr_mv = (\S+)$", re.M)
 
@@ -67,25 +66,43 @@ def build():
 
 
 def corner_sweep(corner, binary):
-    """The bench's figures and the model's sweeps at one corner, or the reason that there are none."""
-    bench = run(["signoff", "sim", CONFIG, "model", "--corner", corner], FOLDER / f"{corner}.bench.log")
-    figures_path = ROOT / f"build/signoff/wacten.sim.model/spec/model/{corner}"
-    plusargs = figures_path / "model.plusargs"
-    command_log = figures_path / "command.log"
-    figures = dict(FIGURE.findall(command_log.read_text())) if command_log.is_file() else {}
-    if not plusargs.is_file():
-        return {"figures": figures, "failure": f"the model bench wrote no parameters (exit {bench.returncode})"}
-    (FOLDER / f"{corner}.plusargs").write_text(plusargs.read_text())
-    arguments = [line for line in plusargs.read_text().splitlines() if line.startswith("+")]
-    result = run([str(binary)] + arguments, FOLDER / f"{corner}.sweep.log")
-    amplitudes = [(float(a), int(d), float(m)) for a, d, m in AMPLITUDE.findall(result.stdout)]
-    trims = [(int(code), float(thr)) for code, thr in TRIM.findall(result.stdout)]
-    failure = None
-    if result.returncode != 0 or not amplitudes or len(trims) != 16:
-        failure = f"the sweep run failed (exit {result.returncode}), see {FOLDER.relative_to(ROOT)}/{corner}.sweep.log"
-    elif bench.returncode != 0:
-        failure = f"signoff sim exited {bench.returncode}, see {FOLDER.relative_to(ROOT)}/{corner}.bench.log"
-    return {"figures": figures, "amplitudes": amplitudes, "trims": trims, "failure": failure}
+    """Runs the model bench at one corner, then the model's sweeps with the parameters it fitted."""
+    run(["signoff", "sim", CONFIG, "model", "--corner", corner], FOLDER / f"{corner}.bench.log")
+    plusargs = ROOT / f"build/signoff/wacten.sim.model/spec/model/{corner}/model.plusargs"
+    sweep_log = FOLDER / f"{corner}.sweep.log"
+    (FOLDER / f"{corner}.plusargs").unlink(missing_ok=True)
+    sweep_log.unlink(missing_ok=True)
+    if plusargs.is_file():
+        (FOLDER / f"{corner}.plusargs").write_text(plusargs.read_text())
+        arguments = [line for line in plusargs.read_text().splitlines() if line.startswith("+")]
+        result = run([str(binary)] + arguments, sweep_log)
+        if result.returncode != 0:
+            sweep_log.write_text(sweep_log.read_text() + f"\nexit {result.returncode}\n")
+
+
+def collect(corner):
+    """The bench's figures, its missed rows and the sweeps at one corner from the logs, or the reason that they are missing."""
+    bench_log = FOLDER / f"{corner}.bench.log"
+    sweep_log = FOLDER / f"{corner}.sweep.log"
+    if not bench_log.is_file():
+        return {"figures": {}, "missed": [], "failure": "the model bench did not run"}
+    text = bench_log.read_text()
+    header = re.search(rf"^model {corner}: (.*)$", text, re.M)
+    figures = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", header.group(1))) if header else {}
+    missed = re.findall(r"^row (\w+), missed.*$", text, re.M)
+    result = {"figures": figures, "missed": missed, "failure": None}
+    if "wake_err_pct" not in figures:
+        result["failure"] = f"the model bench gave no figures, see {bench_log.relative_to(ROOT)}"
+        return result
+    if not sweep_log.is_file():
+        result["failure"] = "the model bench wrote no parameters, so the sweeps did not run"
+        return result
+    output = sweep_log.read_text()
+    result["amplitudes"] = [(float(a), int(d), float(m)) for a, d, m in AMPLITUDE.findall(output)]
+    result["trims"] = [(int(code), float(thr)) for code, thr in TRIM.findall(output)]
+    if re.search(r"^exit \d+$", output, re.M) or not result["amplitudes"] or len(result["trims"]) != 16:
+        result["failure"] = f"the sweep run failed, see {sweep_log.relative_to(ROOT)}"
+    return result
 
 
 def detection_edge(amplitudes):
@@ -112,8 +129,12 @@ def document(results):
         row = [results[corner]["figures"].get(name, "none") for corner in CORNERS]
         lines.append(f"| {name} | " + " | ".join(row) + " |")
     lines.append("")
-    lines.append("margin and step figures are in mV, margin_100_tran_mv and margin_30_tran_mv come from the transistor wake deck, and the other figures from the fits.\n")
+    lines.append("Margins and the step are in mV. The transistor margins come from the transistor wake deck and the step from the rectifier deck, and every other figure comes from the fits or the model.\n")
 
+    for corner in CORNERS:
+        if results[corner]["missed"]:
+            lines.append(f"At {corner}, the bench missed these rows: {', '.join(results[corner]['missed'])}.")
+    lines.append("")
     failures = [f"- {corner}: {results[corner]['failure']}" for corner in CORNERS if results[corner].get("failure")]
     if failures:
         lines.append("### Failures\n")
@@ -165,10 +186,14 @@ def document(results):
     DOCUMENT.write_text("\n".join(lines))
 
 
-def main():
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    binary = build()
-    results = {corner: corner_sweep(corner, binary) for corner in CORNERS}
+def main(arguments):
+    # --document writes doc/model.md again from the logs of the last sweep
+    if "--document" not in arguments:
+        FOLDER.mkdir(parents=True, exist_ok=True)
+        binary = build()
+        for corner in CORNERS:
+            corner_sweep(corner, binary)
+    results = {corner: collect(corner) for corner in CORNERS}
     document(results)
     failed = [corner for corner in CORNERS if results[corner].get("failure")]
     if failed:
@@ -179,4 +204,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
