@@ -75,7 +75,7 @@ build/crossings/%.log: $(COSIM)
 # the whole chain at the up-shifter's hardest crossing only
 build/crossings/chain.log: $(COSIM)
 	mkdir -p $(dir $@)
-	{ echo "== chain at slow_cold_high: $(SIGNOFF) sim $(CROSSINGS_CONFIG) chain --corner slow_cold_high"; \
+	{ echo "== chain at slow_cold_high: $(SIGNOFF) sim $(CROSSINGS_CONFIG) chain --corner slow_cold_high --samples 0"; \
 	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) chain --corner slow_cold_high --samples 0; } > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
 
 clean:
@@ -84,3 +84,8 @@ clean:
 .PHONY: flow
 flow:
 	sh flow/seq_flow.sh
+
+# chain model sweeps at every corner, not run by CI
+.PHONY: model-sweeps
+model-sweeps: $(COSIM) layout
+	$(PYTHON) -m benches.model_sweep
