@@ -44,11 +44,12 @@ image: build/gds/wk_ota.gds build/gds/wk_bias.gds
 
 DATASHEET_CONFIG := signoff/datasheet/wacten_datasheet.toml
 
-# datasheet curves, from runs that CI does not make
+# datasheet curves, from runs that CI does not make; the detection curve reads the logs of make model-sweeps
 plots: $(COSIM) layout
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) ota_dc --corner slow --samples 0
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) ota_loop --corner typical --samples 0
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) noise --corner typical --samples 0
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) rect_sweep --corner typical --samples 0
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) chain --corner typical --samples 0
 	$(PYTHON) doc/plots.py
 

@@ -1,5 +1,6 @@
 """Datasheet curves, drawn from the run folders that `make plots` fills."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -110,9 +111,42 @@ def noise():
     save(fig, "noise.png")
 
 
+def detection():
+    fig, axis = figure()
+    for corner in ("typical", "slow", "fast"):
+        path = ROOT / f"build/model_sweeps/{corner}.sweep.log"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing: run `make model-sweeps`")
+        rows = re.findall(r"^amplitude_mvppd = (\S+) det = ([01]) margin_mv = (\S+)$", path.read_text(), re.M)
+        if len(rows) < 2:
+            raise ValueError(f"{path}: no amplitude sweep found")
+        amplitude, _, margin = np.array(rows, dtype=float).T
+        axis.plot(amplitude, margin, label=corner)
+    axis.axhline(0, color="black", linewidth=0.8)
+    axis.set_xlabel("input amplitude (mVppd)")
+    axis.set_ylabel("held ENV minus THR (mV)")
+    axis.set_title("Detection against amplitude, trim 1000, model")
+    axis.legend(fontsize=8)
+    save(fig, "detection_model.png")
+
+
+def rectifier_step():
+    log = run_file("rect_sweep", "typical", "run.log").read_text()
+    points = np.array(re.findall(r"^sweep point (\S+) (\S+)$", log, re.M), dtype=float)
+    if len(points) < 2:
+        raise ValueError("rect_sweep: no sweep points in its run.log")
+    amplitude, step = 1e3 * points[:, 0], points[:, 1]
+    fig, axis = figure()
+    axis.plot(amplitude, step, "o-")
+    axis.set_xlabel("input amplitude (mVppd)")
+    axis.set_ylabel("ENV step at c6 (mV)")
+    axis.set_title("Rectifier step against amplitude, typical, drawn core")
+    save(fig, "rectifier_step.png")
+
+
 def main():
     IMAGES.mkdir(parents=True, exist_ok=True)
-    for plot in (follower_error, loop_gain, one_wake, noise):
+    for plot in (rectifier_step, follower_error, loop_gain, one_wake, noise, detection):
         plot()
     return 0
 
