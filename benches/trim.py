@@ -62,28 +62,41 @@ let step = 0
 let found = 0
 while step < {steps}
 
-  * trim pins for this code, moved in the sleep before its first wake
-  let bit3 = floor(code/8)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  let level3 = bit3*logic
-  let level2 = bit2*logic
-  let level1 = bit1*logic
-  let level0 = bit0*logic
-  alter vt3 dc = $&level3
-  alter vt2 dc = $&level2
-  alter vt1 dc = $&level1
-  alter vt0 dc = $&level0
+  * trim pins for this code
+  let level3 = floor(code/8)*logic
+  let level2 = (floor(code/4) - 2*floor(code/8))*logic
+  let level1 = (floor(code/2) - 2*floor(code/4))*logic
+  let level0 = (code - 2*floor(code/2))*logic
   if step = 0
+    alter vt3 dc = $&level3
+    alter vt2 dc = $&level2
+    alter vt1 dc = $&level1
+    alter vt0 dc = $&level0
     tran 0.1n {stop} 0 20n uic
   else
+    * A source stepped at the paused time point stopped the run with a timestep too small,
+    * so each pin source becomes a PWL with a 1 ns edge a little after the pause.
+    let edge = {first_change} + {pair}*(step - 1)
+    let edge_end = edge + 1e-9
+    alter @vt3[pwl] = [ 0 $&was3 $&edge $&was3 $&edge_end $&level3 ]
+    alter @vt2[pwl] = [ 0 $&was2 $&edge $&was2 $&edge_end $&level2 ]
+    alter @vt1[pwl] = [ 0 $&was1 $&edge $&was1 $&edge_end $&level1 ]
+    alter @vt0[pwl] = [ 0 $&was0 $&edge $&was0 $&edge_end $&level0 ]
     resume
   end
+  let was3 = level3
+  let was2 = level2
+  let was1 = level1
+  let was0 = level0
 
   * decisions while VALID is high
   let at_detect = {first_read} + {pair}*step
   let at_quiet = at_detect + {sleep}
+  let reached = time[length(time) - 1]
+  if reached < at_quiet
+    echo "error: the transient stopped at $&reached s before the wakes of code $&code"
+    quit 1
+  end
   unlet det_detect det_quiet valid_detect valid_quiet
   meas tran det_detect find v(det) at=$&at_detect
   meas tran det_quiet find v(det) at=$&at_quiet
@@ -172,6 +185,7 @@ def deck_text(header, netlist, sequencer, record, logic_high):
         header=header, netlist=netlist, root=ROOT, sequencer=sequencer, enable=enable, burst=burst,
         clocks="\n".join(clocks), stops="\n".join(stops), logic=logic_high, midscale=MIDSCALE, top=CODES - 1,
         steps=STEPS, stop=f"{(times[-1] + READ + 10e-9) * 1e9:.1f}n", first_read=f"{FIRST + SLEEP + READ:.6g}",
+        first_change=f"{FIRST + 2 * SLEEP + CHANGE + 10e-9:.6g}",
         pair=f"{PAIR:.6g}", sleep=f"{SLEEP:.6g}", record=record)
 
 
@@ -249,7 +263,7 @@ def main():
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run_dir / "trim.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error|in the past|time reversal", log, re.I | re.M):
+    if result.returncode != 0 or re.search(r"^\s*error|failed!|timestep too small|aborted|not available|in the past|time reversal", log, re.I | re.M):
         sys.stderr.write(log[-3000:])
         return 1
 
