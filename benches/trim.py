@@ -67,27 +67,13 @@ while step < {steps}
   let level2 = (floor(code/4) - 2*floor(code/8))*logic
   let level1 = (floor(code/2) - 2*floor(code/4))*logic
   let level0 = (code - 2*floor(code/2))*logic
+{levels}
+{alters}
   if step = 0
-    alter vt3 dc = $&level3
-    alter vt2 dc = $&level2
-    alter vt1 dc = $&level1
-    alter vt0 dc = $&level0
     tran 0.1n {stop} 0 20n uic
   else
-    * A source stepped at the paused time point stopped the run with a timestep too small,
-    * so each pin source becomes a PWL with a 1 ns edge a little after the pause.
-    let edge = {first_change} + {pair}*(step - 1)
-    let edge_end = edge + 1e-9
-    alter @vt3[pwl] = [ 0 $&was3 $&edge $&was3 $&edge_end $&level3 ]
-    alter @vt2[pwl] = [ 0 $&was2 $&edge $&was2 $&edge_end $&level2 ]
-    alter @vt1[pwl] = [ 0 $&was1 $&edge $&was1 $&edge_end $&level1 ]
-    alter @vt0[pwl] = [ 0 $&was0 $&edge $&was0 $&edge_end $&level0 ]
     resume
   end
-  let was3 = level3
-  let was2 = level2
-  let was1 = level1
-  let was0 = level0
 
   * decisions while VALID is high
   let at_detect = {first_read} + {pair}*step
@@ -180,12 +166,25 @@ def deck_text(header, netlist, sequencer, record, logic_high):
     for number, time in enumerate(times[1:], start=1):
         node = "clk_src" if number == len(times) - 1 else f"clk_{number}"
         clocks.append(f"VCLK{number} {node} clk_{number - 1} PULSE(0 {{vddd}} {(time - 13.5e-9) * 1e9:.1f}n 1n 1n 4n 10n 18)")
-    stops = [f"stop when time = {(FIRST + PAIR * step + 2 * SLEEP + CHANGE) * 1e9:.1f}n" for step in range(STEPS - 1)]
+    pauses = [FIRST + PAIR * step + 2 * SLEEP + CHANGE for step in range(STEPS - 1)]
+    stops = [f"stop when time = {pause * 1e9:.1f}n" for pause in pauses]
+
+    # Every pin source is one PWL with an edge after each pause, laid out before the run, and each
+    # pause only rewrites the levels still to come. Edges added at a pause stopped the transient with
+    # a timestep too small on the second change of code.
+    levels, alters = [], []
+    for bit in (3, 2, 1, 0):
+        for later in range(STEPS):
+            levels.append(f"  if step <= {later}\n    let level{bit}_{later} = level{bit}\n  end")
+        corners = [f"0 $&level{bit}_0"]
+        for number, pause in enumerate(pauses, start=1):
+            edge = pause + 10e-9
+            corners.append(f"{edge:.6g} $&level{bit}_{number - 1} {edge + 1e-9:.6g} $&level{bit}_{number}")
+        alters.append(f"  alter @vt{bit}[pwl] = [ {' '.join(corners)} ]")
     return DECK.format(
         header=header, netlist=netlist, root=ROOT, sequencer=sequencer, enable=enable, burst=burst,
-        clocks="\n".join(clocks), stops="\n".join(stops), logic=logic_high, midscale=MIDSCALE, top=CODES - 1,
+        clocks="\n".join(clocks), stops="\n".join(stops), levels="\n".join(levels), alters="\n".join(alters), logic=logic_high, midscale=MIDSCALE, top=CODES - 1,
         steps=STEPS, stop=f"{(times[-1] + READ + 10e-9) * 1e9:.1f}n", first_read=f"{FIRST + SLEEP + READ:.6g}",
-        first_change=f"{FIRST + 2 * SLEEP + CHANGE + 10e-9:.6g}",
         pair=f"{PAIR:.6g}", sleep=f"{SLEEP:.6g}", record=record)
 
 
