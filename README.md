@@ -112,3 +112,16 @@ Every deck runs with `method=gear reltol=1e-4 rshunt=1e12`. The shunt (1 pA/V on
 Every deck that holds the whole top starts from both supplies at zero (benches/ramp.inc, `tran ... uic`), releases RST_N once they are valid and lets the sequencer's park settle the bias, so no deck depends on a Newton start for its operating point. The clock reaches only the cosimulated sequencer's bridge, so it is fed through 50 ohm with 1 ns edges and no kit buffer; the chain clocks the sequencer only around each wake and gives the transient a 20 ns maximum step, because the sleeps carry no edges. A clock made in the logic domain would be cheaper, but the Icarus shim cannot step back when the analog solver rejects a step after a clock event, and the time reversal it then reports voids the run.
 
 The drawn blocks (wk_bias, wk_ota, wk_hold) are placed from the kit's PCells by the KLayout scripts in layout/, which `make layout` runs into build/gds/; wk_bias takes its devices from its netlist through layout/netlist.py and stops with an error when a device is not placed. Switching nets (PON, PONB, VGEN, VGENB and the switched drains) are kept off the tracks and trunks beside the bias lines, because their drawn coupling kicked VBN and VCP at every wake (notes wk_ota-power-switch-tracks and wk_bias-switching-tracks). `make image` draws doc/images/wk_ota.png and wk_bias.png.
+
+## Trim search
+
+The trim bench (benches/trim.py, a command bench) searches TRIM for each mismatch sample in one transient of the whole IP with its sequencer, on the drawn core as in the chain. After supplies from zero and the park, a wake with no burst settles the chain. Each step of the search is then a 60 mVppd wake and a 30 mVppd wake 300 ns later, and the transient is paused 200 ns after the second one (`stop when time = ...`). At the pause the deck reads both decisions, sets the next code on the TRIM sources ahead of the kit buffers and resumes. The search is a bisection that starts at midscale (1000). A 60 mVppd miss lowers the code, a 30 mVppd detection raises it, and the search ends at the first code where only the 60 mVppd wake asserts DET, or after five steps, which reach every code. The bench prints the following figures.
+
+| Figure | Meaning |
+|---|---|
+| det_60 | 1 when a code was found and the 60 mVppd wake asserted DET at it, else 0 |
+| code | the code found, or the last code tried |
+| margin_60_mv, margin_30_mv | held ENV minus THR of the two wakes at that code, 4 ns after TRACK falls |
+| steps | codes tried |
+
+The bench fails, and prints no figure, when ngspice reports an error or a failed measure, when the transient stops short of a step's wakes, or when the record disagrees with the deck's decisions, the TRIM pin levels or the bisection. The codes are not tried in runs of their own, because the cosimulated sequencer cannot be restarted after `reset` in one ngspice process (note wacten-trim-search-restart). Each TRIM source is one PWL with a 1 ns edge after every pause, laid out before the run, and a pause only rewrites the levels still to come, because a source whose corners were replaced at a pause stopped one sample with a timestep too small (note wacten-trim-pin-edges).
