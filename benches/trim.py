@@ -59,7 +59,6 @@ let code = {midscale}
 let low = 0
 let high = {top}
 let step = 0
-let found = 0
 while step < {steps}
 
   * trim pins for this code
@@ -110,7 +109,6 @@ while step < {steps}
   * a 60 mVppd miss lowers the code, a 30 mVppd detection raises it
   * (no ! in these tests, because the control language takes it for history)
   if detect - quiet > 0.5
-    let found = 1
     break
   end
   if detect < 0.5
