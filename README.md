@@ -33,7 +33,7 @@ Every figure below comes from the whole `bash .ci/run` in a clean clone of commi
 | Active VDDA current, EN to VALID | 1.2 mA or less | 670 uA | | | drawn core | met |
 | Power-down VDDA current after 2 us | 1 uA or less | | | 0.27 uA | drawn core | met |
 | Model against transistors, wake-up | within 15% | | | | | not built |
-| Detect at 60 mVppd after trim (stretch) | asserted | | | | | not built |
+| Detect at 60 mVppd after trim, 5 mismatch samples (stretch) | asserted | 4 of 5 | 2 of 5 | 5 of 5 | drawn core | unmet at typical and slow, from single `signoff sim` runs (Trim search below) |
 | Sequencer outputs unknown after reset (Icarus) | none | 0 | | | logic | met |
 | Sequencer bench, route and slack | | | | | | not built |
 
@@ -123,5 +123,15 @@ The trim bench (benches/trim.py, a command bench) searches TRIM for each mismatc
 | code | the code found, or the last code tried |
 | margin_60_mv, margin_30_mv | held ENV minus THR of the two wakes at that code, 4 ns after TRACK falls |
 | steps | codes tried |
+
+The search was run with `signoff sim -j 2 signoff/wacten.toml trim --corner CORNER --samples 5` at each corner with the bench of commit 2f02aab, on the drawn core (extracted wk_bias, wk_ota and wk_hold, the rest schematic). Margins are held ENV minus THR at the code where the search ended.
+
+| Corner | Samples with a code | Code and margins at 60 and 30 mVppd, samples 1 to 5 |
+|---|---|---|
+| typical | 4 of 5 | 1000 +14.0 and -70.0 mV, 1000 +5.3 and -79.4 mV, 1000 +2.5 and -83.5 mV, none (0000 -11.8 and -71.3 mV), 0100 +2.6 and -55.4 mV |
+| slow | 2 of 5 | none (1100 +0.9 and -6.4 mV), none (1111 +12.9 and +5.9 mV), 1000 +18.1 and -1.9 mV, 1000 +11.8 and -10.8 mV, none (1111 +3.6 and -3.1 mV) |
+| fast | 5 of 5 | 1000 +22.8 and -35.0 mV, 1000 +9.0 and -47.9 mV, 1000 +8.2 and -50.6 mV, 0000 +1.9 and -46.2 mV, 1000 +3.9 and -51.1 mV |
+
+At typical sample 4 the 60 mVppd wake misses even at 0000, which fits the threshold's low end at 30.6% of the step in the CI run (the threshold span row). At slow the held window between the two amplitudes is only 7 to 22 mV wide, against 58 to 86 mV at typical, which fits ENV and THR idling below the followers' input floor there, and the latch asserted at 30 mVppd with held margins down to -6.4 mV and missed at 60 mVppd with +0.9 mV. So the slow decisions are set within a few millivolts of the latch and of the drift between the hold instant and STROBE, not by the trim. Each found code is the first that worked, so its margins are small by construction. Five samples took 910, 952 and 882 CPU seconds at typical, slow and fast, two at a time, and a sample that tries all five codes (typical sample 4, the bench's command run alone under `/usr/bin/time -v`) took 266 CPU seconds with the same figures. In CI the bench adds about 46 CPU minutes over the 15 runs.
 
 The bench fails, and prints no figure, when ngspice reports an error or a failed measure, when the transient stops short of a step's wakes, or when the record disagrees with the deck's decisions, the TRIM pin levels or the bisection. The codes are not tried in runs of their own, because the cosimulated sequencer cannot be restarted after `reset` in one ngspice process (note wacten-trim-search-restart). Each TRIM source is one PWL with a 1 ns edge after every pause, laid out before the run, and a pause only rewrites the levels still to come, because a source whose corners were replaced at a pause stopped one sample with a timestep too small (note wacten-trim-pin-edges).
