@@ -181,8 +181,8 @@ def deck_text(header, netlist, sequencer, record, logic_high):
         alters.append(f"  alter @vt{bit}[pwl] = [ {' '.join(corners)} ]")
     return DECK.format(
         header=header, netlist=netlist, root=ROOT, sequencer=sequencer, enable=enable, burst=burst,
-        clocks="\n".join(clocks), stops="\n".join(stops), levels="\n".join(levels), alters="\n".join(alters), logic=logic_high, midscale=MIDSCALE, top=CODES - 1,
-        steps=STEPS, stop=f"{(times[-1] + READ + 10e-9) * 1e9:.1f}n", first_read=f"{FIRST + SLEEP + READ:.6g}",
+        clocks="\n".join(clocks), stops="\n".join(stops), levels="\n".join(levels), alters="\n".join(alters),
+        logic=logic_high, midscale=MIDSCALE, top=CODES - 1, steps=STEPS, stop=f"{(times[-1] + READ + 10e-9) * 1e9:.1f}n", first_read=f"{FIRST + SLEEP + READ:.6g}",
         pair=f"{PAIR:.6g}", sleep=f"{SLEEP:.6g}", record=record)
 
 
