@@ -46,8 +46,13 @@ def expand(path, environment):
 
 
 def simulate(name, folder, environment, record):
+    # ngspice lowercases a model's sim_args, so the compiled sequencer is reached through a link
+    link = folder / "wk_seq.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/cosim/wk_seq.vvp")
     deck = folder / f"{name}.sp"
-    deck.write_text(expand(ROOT / "benches" / f"{name}.sp", environment) + "\n")
+    text = expand(ROOT / "benches" / f"{name}.sp", environment).replace(f"{ROOT}/build/cosim/wk_seq.vvp", "./wk_seq.vvp")
+    deck.write_text(text + "\n")
     (folder / record).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr

@@ -249,9 +249,12 @@ def main():
         print("error: SIGNOFF_VDDD is not set to a number", file=sys.stderr)
         return 1
 
-    # the sequencer's model names its compiled logic from the project root
+    # ngspice lowercases a model's sim_args, so the compiled sequencer is reached through a link
+    link = run_dir / "wk_seq.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/cosim/wk_seq.vvp")
     sequencer = run_dir / "sequencer.inc"
-    sequencer.write_text((ROOT / "benches/sequencer.inc").read_text().replace("$ROOT", str(ROOT)))
+    sequencer.write_text((ROOT / "benches/sequencer.inc").read_text().replace("$ROOT/build/cosim/wk_seq.vvp", "./wk_seq.vvp"))
     record = run_dir / "trim.txt"
     record.unlink(missing_ok=True)
     deck = run_dir / "trim.sp"
