@@ -212,5 +212,8 @@ Third review
      - moderate
      - Half the timepoints sat in the park, 48 to a clock cycle, behind a kit buffer on a clock that
        only reaches the sequencer's bridge. The clock now comes through 50 ohm with 1 ns edges and each
-       burst ends 10 ns after the hold opens.
-     - the chain's run time, recorded in the README
+       burst ends 10 ns after the hold opens. One chain run now takes 3.2 CPU minutes with the drawn
+       follower and hold. The whole CI run took 46.7 minutes on 8 cores once the model bench, its
+       fault and the trim search were added, over the 45 minutes asked for, and stands in
+       signoff/pending.
+     - the chain's run time and the whole CI run's, recorded in the README

@@ -15,7 +15,7 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Results
 
-Every figure below comes from the whole `bash .ci/run` in a clean clone of commit 327c4ed with an empty HOME (2026-12-26), in which the drawn wk_bias, wk_ota and wk_hold are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. signoff labels a row "schematic" when any of its blocks is not drawn, and "configured" when all are. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The run ended SIGNOFF OPEN for wacten, with every failure listed in signoff/pending, and SIGNOFF PASS for wk_bias, wk_ota and wk_hold, and exited 0. An earlier whole run on 6b39a42 gave the same nominal figures; its mismatch samples differed, because the samples follow the order of the devices in the extracted netlists, which the later tap-ring change moved.
+Every figure below comes from the whole `bash .ci/run` in a clean clone of commit 88e9e8e with an empty HOME (2026-12-26), in which the drawn wk_bias, wk_ota and wk_hold are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. signoff labels a row "schematic" when any of its blocks is not drawn, and "configured" when all are. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The run ended SIGNOFF OPEN for wacten, with every failure listed in signoff/pending, and SIGNOFF PASS for wk_bias, wk_ota and wk_hold, and exited 0. The earlier whole run on 327c4ed gave the same figure in every row that both runs hold. Note that the mismatch samples follow the order of the devices in the extracted netlists, so a layout change moves them.
 
 | Row | Limit | Typical | Slow | Fast | Netlists | Status |
 |---|---|---|---|---|---|---|
@@ -33,10 +33,11 @@ Every figure below comes from the whole `bash .ci/run` in a clean clone of commi
 | Active VDDA current, EN to VALID | 1.2 mA or less | 670 uA | | | drawn core | met |
 | Power-down VDDA current after 2 us | 1 uA or less | | | 0.27 uA | drawn core | met |
 | Model against transistors, wake-up | within 15% | 0.38% | 0.03% | 0.45% | model, drawn core | met |
-| Detect at 60 mVppd after trim, 5 mismatch samples (stretch) | asserted | 4 of 5 | 2 of 5 | 5 of 5 | drawn core | unmet at typical and slow, from single `signoff sim` runs (Trim search below) |
+| Detect at 60 mVppd after trim, 5 mismatch samples (stretch) | asserted | 4 of 5 | | | drawn core | unmet (sample 4) |
 | Sequencer outputs unknown after reset (Icarus) | none | 0 | | | logic | met |
 | Sequencer bench around the model | no failure | 0 of 395 checks | | | model | met |
-| Sequencer route and slack | | | | | | not built |
+| Sequencer route violations (OpenROAD) | none | 0 | | | logic | met |
+| Sequencer setup and hold slack at slow and fast, 5% derate | 0 ns or more | 2.262 and 0.100 ns | | | logic | met |
 
 "Drawn core" means the extracted wk_bias, wk_ota and wk_hold with the other blocks from their schematics; "extracted" means every block of the testbench is drawn.
 
@@ -78,9 +79,9 @@ The 30 mVppd wake fails at slow because ENV and THR idle at 0.6 to 1.3 V there o
 
 The core is drawn: wk_bias (with its VG reference and driver), wk_ota and wk_hold, each placed from the kit's PCells by a KLayout script in layout/ and judged by a configuration of its own (signoff/wk_bias.toml, wk_ota.toml, wk_hold.toml) with DRC, LVS, rows on the extracted block and the project's own count of LU.b and the wide-line spacing rules (measure/layout_rules.py, every count 0). The layout fault row_ties_left_out (tests/faults/) leaves out the tie rows between device rows, and the LU.b count catches it. The whole-chain configuration simulates all three from their extracted netlists and every other block from its schematic, so signoff labels those rows schematic.
 
-Run times in the CI run on 77de8a7, from the start of each deck to the end of its log, with 8 cores shared by every run: chain 5.4 minutes (median of 33), ladder 6.0, power_up 2.5, overload 2.0, supply 1.5, rect 1.0, latch 0.9, bias 0.9, offset 0.7, ota_loop 0.5, ota_dc 0.4 and lsup 0.1. One chain run took 3.5 to 3.8 CPU minutes at typical on the schematic core and 3.2 CPU minutes with the drawn wk_ota and wk_hold (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for, and 7.5 minutes before the clock lost its kit buffer. The whole `bash .ci/run` on 327c4ed took 31.5 minutes on 8 cores and 239 CPU minutes.
+Run times in the CI run on 88e9e8e, from the start of each deck or command to the end of its log, with 8 cores shared by every run: ladder 7.6 minutes, model 5.8, chain 3.9 (median of 33), trim 2.4 (median of 5, the longest 5.1), overload 2.4, power_up 2.3, supply 1.9, rect 1.3, latch 1.0, bias 0.9, seq_flow 0.9, offset 0.8, ota_dc 0.3, seq_bench 0.2, lsup 0.1 and ota_loop 0.1. One chain run took 3.2 CPU minutes at typical with the drawn wk_ota and wk_hold (`signoff sim signoff/wacten.toml chain --corner typical --samples 0`, on a machine shared with other simulations), against the 3 minutes that the design review asks for. The whole `bash .ci/run` on 88e9e8e took 46.7 minutes on 8 cores and 295 CPU minutes, over the 45 minutes that the design review asks for (R21), after the model bench, its fault and the trim search were added. It stands in signoff/pending.
 
-The model rows and the sequencer bench around the model come from `signoff sim signoff/wacten.toml model --corner CORNER` at each corner and `signoff sim signoff/wacten.toml seq_bench` on commit 87fa371, not from the whole CI run. The model's parameters are fitted from block decks with the drawn core extracted, and its wake is compared with a transistor wake deck of the whole IP. One model run took 5.0, 5.3 and 5.2 CPU minutes at typical, slow and fast. The model and its fits are described in doc/model.md, together with the model's sweeps of detection against amplitude and of the threshold against the trim code, which `make model-sweeps` writes.
+The model rows, the trim row and the sequencer's bench, flow and slack rows come from the same CI run. The model's parameters are fitted at each corner from block decks with the drawn core extracted, and its wake is compared with a transistor wake deck of the whole IP (doc/model.md, which also holds the model's sweeps of detection against amplitude and of the threshold against the trim code from `make model-sweeps`). The model predicts the wake-up time within 0.45% at every corner, but its held margins differ from the transistors' by 31 to 50% of the step, because its block decks see VG settled while the chain's VG still moves at the hold. The datasheet is doc/datasheet.md, and `make plots` draws its curves.
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
@@ -130,7 +131,7 @@ The figures are read from the final layout (6_final.odb). The route violations a
 | slow | 1.08 V, 125 °C | 2.262 | 0.320 | 0 | 111 | 1934 |
 | fast | 1.32 V, -40 °C | 2.574 | 0.100 | 0 | 111 | 1934 |
 
-These figures come from `signoff sim signoff/wacten.toml seq_flow` on commit 172263e, which took 53 s of user and 9 s of system CPU time in 60 s. The cell count excludes fillers and includes the port and clock buffers. The die is 111 um square, and the cells fill 36% of the core. The worst setup path runs from the falling-edge register behind STROBE to its output, which has half a period to meet its 2 ns budget. The worst hold path is EN into the served register at fast, repaired to the flow's 0.1 ns margin. Synthesis merges VALID with the served register, which holds the same value.
+These figures come from `signoff sim signoff/wacten.toml seq_flow` on commit 172263e, which took 53 s of user and 9 s of system CPU time in 60 s, and the whole CI run on 88e9e8e gave the same. The cell count excludes fillers and includes the port and clock buffers. The die is 111 um square, and the cells fill 36% of the core. The worst setup path runs from the falling-edge register behind STROBE to its output, which has half a period to meet its 2 ns budget. The worst hold path is EN into the served register at fast, repaired to the flow's 0.1 ns margin. Synthesis merges VALID with the served register, which holds the same value.
 
 ## Trim search
 
@@ -151,6 +152,6 @@ The search was run with `signoff sim -j 2 signoff/wacten.toml trim --corner CORN
 | slow | 2 of 5 | none (1100 +0.9 and -6.4 mV), none (1111 +12.9 and +5.9 mV), 1000 +18.1 and -1.9 mV, 1000 +11.8 and -10.8 mV, none (1111 +3.6 and -3.1 mV) |
 | fast | 5 of 5 | 1000 +22.8 and -35.0 mV, 1000 +9.0 and -47.9 mV, 1000 +8.2 and -50.6 mV, 0000 +1.9 and -46.2 mV, 1000 +3.9 and -51.1 mV |
 
-At typical sample 4 the 60 mVppd wake misses even at 0000, which fits the threshold's low end at 30.6% of the step in the CI run (the threshold span row). At slow the held window between the two amplitudes is only 7 to 22 mV wide, against 58 to 86 mV at typical, which fits ENV and THR idling below the followers' input floor there, and the latch asserted at 30 mVppd with held margins down to -6.4 mV and missed at 60 mVppd with +0.9 mV. So the slow decisions are set within a few millivolts of the latch and of the drift between the hold instant and STROBE, not by the trim. Each found code is the first that worked, so its margins are small by construction. Five samples took 910, 952 and 882 CPU seconds at typical, slow and fast, two at a time, and a sample that tries all five codes (typical sample 4, the bench's command run alone under `/usr/bin/time -v`) took 266 CPU seconds with the same figures. In CI the bench adds about 46 CPU minutes over the 15 runs.
+At typical sample 4 the 60 mVppd wake misses even at 0000, which fits the threshold's low end at 30.6% of the step in the CI run (the threshold span row). At slow the held window between the two amplitudes is only 7 to 22 mV wide, against 58 to 86 mV at typical, which fits ENV and THR idling below the followers' input floor there, and the latch asserted at 30 mVppd with held margins down to -6.4 mV and missed at 60 mVppd with +0.9 mV. So the slow decisions are set within a few millivolts of the latch and of the drift between the hold instant and STROBE, not by the trim. Each found code is the first that worked, so its margins are small by construction. Five samples took 910, 952 and 882 CPU seconds at typical, slow and fast, two at a time, and a sample that tries all five codes (typical sample 4, the bench's command run alone under `/usr/bin/time -v`) took 266 CPU seconds with the same figures. The stretch row names no corners, so CI judges it on the 5 samples at typical only, where the whole CI run on 88e9e8e gave the same codes and margins as the table. The slow and fast figures come from the runs above alone.
 
 The bench fails, and prints no figure, when ngspice reports an error or a failed measure, when the transient stops short of a step's wakes, or when the record disagrees with the deck's decisions, the TRIM pin levels or the bisection. The codes are not tried in runs of their own, because the cosimulated sequencer cannot be restarted after `reset` in one ngspice process (note wacten-trim-search-restart). Each TRIM source is one PWL with a 1 ns edge after every pause, laid out before the run, and a pause only rewrites the levels still to come, because a source whose corners were replaced at a pause stopped one sample with a timestep too small (note wacten-trim-pin-edges).
