@@ -92,7 +92,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs the unit tests, builds the cosimulated sequencer and the drawn blocks' GDS, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. `make` runs the whole chain at the typical corner and prints the decisions and the wake-up time. `make model-sweeps` runs the model bench at every corner and the model's sweeps into doc/model.md, which CI does not run. `make crossings` runs each block's shortest bench at the crossings outside the three corners (signoff/crossings/wacten_crossings.toml, which CI does not run) into build/crossings/.
+`make check` runs the unit tests, builds the cosimulated sequencer and the drawn blocks' GDS, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. `make` runs the whole chain at the typical corner and prints the decisions and the wake-up time. `make model-sweeps` runs the model bench at every corner and the model's sweeps into doc/model.md, which CI does not run. `make crossings` runs each block's shortest bench at the crossings outside the three corners (signoff/crossings/wacten_crossings.toml, which CI does not run) into build/crossings/. `make flow` takes the sequencer through the OpenROAD flow into build/flow/, as the seq_flow bench does in CI, and `make plots` draws the datasheet's curves into doc/images/ from runs that CI does not make.
 
 ## Tools
 
@@ -102,6 +102,7 @@ make check
 | ngspice 45 with XSPICE d_cosim | every circuit simulation |
 | Icarus Verilog 13 | the sequencer inside ngspice (d_cosim with ivlng), and its logic tests |
 | Verilator 5 | the real-number chain model with the sequencer RTL (model/), its bench and its sweeps |
+| OpenROAD-flow-scripts in FLOW_HOME, with Yosys and OpenROAD | the sequencer's synthesis, place and route, and its timing at the slow and fast corners (flow/) |
 | IHP SG13G2 PDK under PDK_ROOT | sg13_hv devices, rppd, rhigh, cap_cmim and sg13g2_stdcell |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | the measurements that benches call, and their tests |
 | KLayout with the kit's PCells, and its Python module (pip package klayout) | the layout scripts in layout/, the layout images and the rule counts of measure/layout_rules.py |
