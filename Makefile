@@ -12,7 +12,7 @@ CROSSINGS_CONFIG := signoff/crossings/wacten_crossings.toml
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := rect ladder ota_dc ota_loop bias latch lsup
 
-.PHONY: all chain cosim layout image plots test signoff check clean crossings
+.PHONY: all chain cosim layout image plots test signoff check clean crossings flow model-sweeps
 
 all: chain
 
@@ -82,11 +82,9 @@ build/crossings/chain.log: $(COSIM)
 clean:
 	rm -rf build
 
-.PHONY: flow
 flow:
 	sh flow/seq_flow.sh
 
 # chain model sweeps at every corner, not run by CI
-.PHONY: model-sweeps
 model-sweeps: $(COSIM) layout
 	$(PYTHON) -m benches.model_sweep

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches.cosim import link_sequencer
 from measure import model_fit, wakeup
 from measure.waveform import MeasureError, emit, read_table
 
@@ -17,17 +18,7 @@ FOLLOWER_STEPS = (20e-9, 80e-9)
 LATCH_CASES = {1e-3: ("q1", "y1", 1), -1e-3: ("q2", "y2", -1), 10e-3: ("q3", "y3", 1), -10e-3: ("q4", "y4", -1)}
 LATCH_STROBE = 60e-9
 
-MODEL_SOURCES = [
-    "model/wk_model_pkg.sv",
-    "model/wk_shift_model.sv",
-    "model/wk_rect_model.sv",
-    "model/wk_replica_model.sv",
-    "model/wk_follower_model.sv",
-    "model/wk_latch_model.sv",
-    "model/wacten_model.sv",
-    "rtl/wk_seq.sv",
-    "model/tb/wake_tb.sv",
-]
+MODEL_FILES = ROOT / "model/model.f"
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 FAILED = re.compile(r"^\s*error|transient op started|timestep too small", re.I | re.M)
@@ -46,13 +37,8 @@ def expand(path, environment):
 
 
 def simulate(name, folder, environment, record):
-    # ngspice lowercases a model's sim_args, so the compiled sequencer is reached through a link
-    link = folder / "wk_seq.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build/cosim/wk_seq.vvp")
     deck = folder / f"{name}.sp"
-    text = expand(ROOT / "benches" / f"{name}.sp", environment).replace(f"{ROOT}/build/cosim/wk_seq.vvp", "./wk_seq.vvp")
-    deck.write_text(text + "\n")
+    deck.write_text(link_sequencer(folder, expand(ROOT / "benches" / f"{name}.sp", environment)) + "\n")
     (folder / record).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -92,11 +78,16 @@ def block_parameters(folder, environment, logic_high, supply):
     return parameters
 
 
+def verilate(top, build, folder):
+    """Builds the model with the sequencer RTL and one testbench of model/tb into build."""
+    command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "--top-module", top,
+               "--Mdir", str(build), "-o", top, "-F", str(MODEL_FILES), str(ROOT / f"model/tb/{top}.sv")]
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+
+
 def run_model(folder, parameters):
     build = folder / "model_obj"
-    command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "--top-module", "wake_tb",
-               "--Mdir", str(build), "-o", "wake_tb"] + [str(ROOT / source) for source in MODEL_SOURCES]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    result = verilate("wake_tb", build, folder)
     (folder / "model_build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"the model did not build (see model_build.log): {result.stderr[-1500:]}")

@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches.model_bench import verilate
+
 ROOT = Path.cwd()
 CONFIG = "signoff/wacten.toml"
 CORNERS = ("typical", "slow", "fast")
@@ -10,17 +12,6 @@ FOLDER = ROOT / "build/model_sweeps"
 DOCUMENT = ROOT / "doc/model.md"
 COMMAND = "make model-sweeps"
 
-SOURCES = [
-    "model/wk_model_pkg.sv",
-    "model/wk_shift_model.sv",
-    "model/wk_rect_model.sv",
-    "model/wk_replica_model.sv",
-    "model/wk_follower_model.sv",
-    "model/wk_latch_model.sv",
-    "model/wacten_model.sv",
-    "rtl/wk_seq.sv",
-    "model/tb/sweep_tb.sv",
-]
 
 AMPLITUDE = re.compile(r"^amplitude_mvppd = (\S+) det = (\d) margin_mv = (\S+)$", re.M)
 TRIM = re.compile(r"^trim = (\d+) thr_mv = (\S+)$", re.M)
@@ -57,9 +48,8 @@ def run(command, log):
 
 
 def build():
-    command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "--top-module", "sweep_tb",
-               "--Mdir", str(FOLDER / "obj"), "-o", "sweep_tb"] + SOURCES
-    result = run(command, FOLDER / "build.log")
+    result = verilate("sweep_tb", FOLDER / "obj", ROOT)
+    (FOLDER / "build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"the sweep model did not build, see {FOLDER / 'build.log'}")
     return FOLDER / "obj/sweep_tb"

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches.cosim import link_sequencer
 from measure.wakeup import wakes
 from measure.waveform import MeasureError, emit, read_table, sample
 
@@ -249,12 +250,8 @@ def main():
         print("error: SIGNOFF_VDDD is not set to a number", file=sys.stderr)
         return 1
 
-    # ngspice lowercases a model's sim_args, so the compiled sequencer is reached through a link
-    link = run_dir / "wk_seq.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build/cosim/wk_seq.vvp")
     sequencer = run_dir / "sequencer.inc"
-    sequencer.write_text((ROOT / "benches/sequencer.inc").read_text().replace("$ROOT/build/cosim/wk_seq.vvp", "./wk_seq.vvp"))
+    sequencer.write_text(link_sequencer(run_dir, (ROOT / "benches/sequencer.inc").read_text()))
     record = run_dir / "trim.txt"
     record.unlink(missing_ok=True)
     deck = run_dir / "trim.sp"

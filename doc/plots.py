@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import follower
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff"
 IMAGES = ROOT / "doc/images"
@@ -50,9 +53,9 @@ def save(fig, name):
 def follower_error():
     sweep = table(run_file("ota_dc", "slow", "follower.dat"))
     vin, vout = sweep["v(inp)"], sweep["v(held)"]
-    inside = (vout >= 1.4) & (vout <= 2.2)
+    inside = (vout >= follower.OUT_LOW) & (vout <= follower.OUT_HIGH)
     error = 1e3 * (vout - vin)
-    error -= np.interp(1.8, vout, error)
+    error -= np.interp(follower.OUT_REF, vout, error)
     fig, axis = figure()
     axis.plot(vout[inside], error[inside])
     axis.set_xlabel("held output (V)")

@@ -3,9 +3,7 @@ set -e
 build=build/seq_bench
 mkdir -p $build
 verilator --binary --timing --build-jobs 1 -Wno-fatal --top-module seq_bench --Mdir $build/obj -o seq_bench \
-    model/wk_model_pkg.sv model/wk_shift_model.sv model/wk_rect_model.sv model/wk_replica_model.sv \
-    model/wk_follower_model.sv model/wk_latch_model.sv model/wacten_model.sv rtl/wk_seq.sv \
-    tests/seq_bench/seq_bench.sv > $build/build.log 2>&1 || { tail -20 $build/build.log >&2; exit 1; }
+    -F model/model.f tests/seq_bench/seq_bench.sv > $build/build.log 2>&1 || { tail -20 $build/build.log >&2; exit 1; }
 
 # typical parameters, typed out by benches/model_bench.py
 $build/obj/seq_bench $(grep -v '^#' tests/seq_bench/typical.plusargs) > $build/seq_bench.log
