@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
 module wk_seq #(
-    parameter int TRACK_CYCLES  = 6,
-    parameter int DECIDE_CYCLES = 8,
+    parameter int CLAMP_CYCLES  = 4,
+    parameter int ZERO_CYCLES   = 5,
+    parameter int TRACK_CYCLES  = 11,
+    parameter int DECIDE_CYCLES = 13,
     parameter int PARK_CYCLES   = 256
 ) (
     input  logic clk,
@@ -13,6 +15,9 @@ module wk_seq #(
     output logic track,
     output logic strobe,
     output logic vgen,
+    output logic zero,
+    output logic clamp,
+    output logic park_out,
     output logic det,
     output logic valid
 );
@@ -40,6 +45,8 @@ module wk_seq #(
     logic                  finish;
     logic                  pon_next;
     logic                  vgen_next;
+    logic                  zero_w;
+    logic                  clamp_w;
 
     // The analog part stays powered through the park, so the bias lines settle with their
     // loads on. A wake asked for in the park starts on its last cycle and PON does not drop.
@@ -55,6 +62,8 @@ module wk_seq #(
             served <= 1'b0;
             count  <= '0;
             track  <= 1'b0;
+            zero_w <= 1'b0;
+            clamp_w <= 1'b0;
             det    <= 1'b0;
             valid  <= 1'b0;
         end else if (!en) begin
@@ -62,14 +71,20 @@ module wk_seq #(
             served <= 1'b0;
             count  <= '0;
             track  <= 1'b0;
+            zero_w <= 1'b0;
+            clamp_w <= 1'b0;
             det    <= 1'b0;
             valid  <= 1'b0;
         end else if (start) begin
             busy  <= 1'b1;
             count <= '0;
             track <= 1'b1;
+            zero_w <= 1'b1;
+            clamp_w <= 1'b1;
         end else if (busy) begin
             count <= count + 1'b1;
+            if (count == COUNT_BITS'(CLAMP_CYCLES - 1)) clamp_w <= 1'b0;
+            if (count == COUNT_BITS'(ZERO_CYCLES - 1)) zero_w <= 1'b0;
             if (count == COUNT_BITS'(TRACK_CYCLES - 1)) track <= 1'b0;
             if (finish) begin
                 busy   <= 1'b0;
@@ -100,5 +115,10 @@ module wk_seq #(
     end
 
     assign strobe = strobe_late && pon;
+
+    // the park idles zeroed
+    assign park_out = (park != '0);
+    assign zero     = zero_w || (park > PARK_BITS'(1));
+    assign clamp    = clamp_w || (park > PARK_BITS'(1));
 
 endmodule
