@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/wk_seq.vvp
 DRAWN := wk_ota wk_hold wk_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
-LVS := $(DRAWN:%=build/lvs/%.spice) build/lvs/wk_vgref.spice
+LVS := $(DRAWN:%=build/lvs/%.spice)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -31,7 +31,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	klayout -zz -r $<
 
 # wk_bias takes its devices from its netlist
-build/gds/wk_bias.gds: layout/netlist.py spice/wk_bias.spice spice/wk_vgref.spice
+build/gds/wk_bias.gds: layout/netlist.py spice/wk_bias.spice
 
 # the drawn blocks are compared without their estimated wire loads
 build/lvs/%.spice: spice/%.spice

@@ -1,4 +1,4 @@
-.subckt wk_bias VDDA VSS IBIAS VBN VBP VCN VCP VCASC VG PON PONB VGEN VGENB
+.subckt wk_bias VDDA VSS IBIAS VBN VBP VCN VCP VCASC PON PONB VGEN VGENB
 
 * vbn reference, the unit itself
 XNREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u
@@ -47,19 +47,11 @@ XKCAS VCASC VBN VSS VSS sg13_hv_nmos w=1u l=100u
 XKCNS VCN VBP VDDA VDDA sg13_hv_pmos w=1u l=44u
 XKCN VCN VCN VSS VSS sg13_hv_nmos w=0.15u l=150u
 
-* vg reference and its keep-alive
-XREF VDDA VSS VBN VCP VGEN VGENB VG VIN wk_vgref
-
-* vg driver
-XDRV VDDA VSS VIN VBN VGEN VGENB VG VG wk_bias_vgdrv
-
 Cw_VBN IBIAS VSS 5f
 Cw_VBP VBP VSS 5f
 Cw_VCN VCN VSS 5f
 Cw_VCP VCP VSS 5f
 Cw_VCASC VCASC VSS 5f
-Cw_VG VG VSS 10f
-Cw_VIN VIN VSS 5f
 Cw_dbp dbp VSS 2f
 Cw_sbp sbp VSS 2f
 Cw_dcp dcp VSS 2f
@@ -69,40 +61,3 @@ Cw_sca sca VSS 2f
 Cw_scn scn VSS 2f
 Cw_dcn dcn VSS 2f
 .ends wk_bias
-
-* flipped voltage follower, sense split from output so that its loop can be opened
-.subckt wk_bias_vgdrv VDDA VSS VIN VBN VGEN VGENB OUT SENSE
-XP1A xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u $ six xp3 copies at 18.75 uA
-XP1B xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
-XP1C xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
-XP1D xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
-XP1E xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
-XP1F xm VIN SENSE SENSE sg13_hv_pmos w=8u l=2u
-* the sense device is cut from x while off, or it would feed vg from the pull-up
-XL1 xm VGENB x VDDA sg13_hv_pmos w=4u l=0.45u $ small, its drain loads x
-XU1 x VGEN VDDA VDDA sg13_hv_pmos w=2u l=0.45u $ holds the pass device off
-XW1 x VGEN s1 VSS sg13_hv_nmos w=4u l=0.45u
-XN1A s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u $ six 3.125 uA sinks
-XN1B s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
-XN1C s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
-XN1D s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
-XN1E s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
-XN1F s1 VBN VSS VSS sg13_hv_nmos w=1.25u l=2u
-XP2 OUT x VDDA VDDA sg13_hv_pmos w=8u l=0.5u $ pass device
-
-* x is held to about 10 kohm by a scaled copy of the pass device, so that its pole stays well above the crossing
-XRX x xb VSS rhigh w=0.5u l=3.5u
-XPB xb xb VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u $ pass device density, 2.5 uA
-XWB xb VGEN sb VSS sg13_hv_nmos w=1u l=0.45u
-XNB sb VBN VSS VSS sg13_hv_nmos w=1u l=2u
-XW2 OUT VGEN s4 VSS sg13_hv_nmos w=4u l=0.45u
-XN4A s4 VBN VSS VSS sg13_hv_nmos w=4u l=2u $ sink for kicks
-XN4B s4 VBN VSS VSS sg13_hv_nmos w=4u l=2u
-
-Cw_x x VSS 5f
-Cw_xm xm VSS 3f
-Cw_xb xb VSS 2f
-Cw_sb sb VSS 2f
-Cw_s1 s1 VSS 2f
-Cw_s4 s4 VSS 2f
-.ends wk_bias_vgdrv
