@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
 module wk_seq #(
-    parameter int TRACK_CYCLES  = 6,
-    parameter int DECIDE_CYCLES = 8,
+    parameter int CLAMP_CYCLES  = 4,
+    parameter int ZERO_CYCLES   = 5,
+    parameter int TRACK_CYCLES  = 11,
+    parameter int DECIDE_CYCLES = 13,
     parameter int PARK_CYCLES   = 256
 ) (
     input  logic clk,
@@ -13,12 +15,21 @@ module wk_seq #(
     output logic track,
     output logic strobe,
     output logic vgen,
+    output logic zero,
+    output logic clamp,
+    output logic park,
     output logic det,
     output logic valid
 );
 
     localparam int COUNT_BITS = $clog2(DECIDE_CYCLES + 1);
     localparam int PARK_BITS  = $clog2(PARK_CYCLES + 1);
+
+    // phase order
+    if (CLAMP_CYCLES < 1 || CLAMP_CYCLES >= ZERO_CYCLES || ZERO_CYCLES >= TRACK_CYCLES
+            || TRACK_CYCLES >= DECIDE_CYCLES || PARK_CYCLES < 2) begin : phase_order
+        $fatal(1, "wk_seq needs 1 <= CLAMP_CYCLES < ZERO_CYCLES < TRACK_CYCLES < DECIDE_CYCLES and PARK_CYCLES >= 2");
+    end
 
     // reset synchroniser, asserted at once and released on a clock edge
     logic [1:0] reset_sync;
@@ -32,7 +43,8 @@ module wk_seq #(
     assign reset_n = reset_sync[1];
 
     logic [COUNT_BITS-1:0] count;
-    logic [PARK_BITS-1:0]  park;
+    logic [PARK_BITS-1:0]  park_count;
+    logic                  parked;
     logic                  busy;
     logic                  served;
     logic                  strobe_late;
@@ -40,13 +52,19 @@ module wk_seq #(
     logic                  finish;
     logic                  pon_next;
     logic                  vgen_next;
+    logic                  zero_next;
+    logic                  clamp_next;
 
-    // The analog part stays powered through the park, so the bias lines settle with their
-    // loads on. A wake asked for in the park starts on its last cycle and PON does not drop.
-    assign start     = en && !busy && !served && (park <= PARK_BITS'(1));
-    assign finish    = busy && (count == COUNT_BITS'(DECIDE_CYCLES - 1));
-    assign pon_next  = (park > PARK_BITS'(1)) || (en && (start || (busy && !finish)));
-    assign vgen_next = (park != '0) || pon_next || pon;
+    // The analog part stays powered and zeroed through the park, so the bias lines settle with
+    // their loads on. A wake asked for in the park starts on its last cycle, and PON, ZERO and
+    // CLAMP do not drop before it.
+    assign parked     = park_count > PARK_BITS'(1);
+    assign start      = en && !busy && !served && (park_count <= PARK_BITS'(1));
+    assign finish     = busy && (count == COUNT_BITS'(DECIDE_CYCLES - 1));
+    assign pon_next   = parked || (en && (start || (busy && !finish)));
+    assign vgen_next  = (park_count != '0) || pon_next || pon;
+    assign zero_next  = parked || (en && (start || (busy && count < COUNT_BITS'(ZERO_CYCLES - 1))));
+    assign clamp_next = parked || (en && (start || (busy && count < COUNT_BITS'(CLAMP_CYCLES - 1))));
 
     // wake sequence
     always_ff @(posedge clk or negedge reset_n) begin
@@ -80,16 +98,22 @@ module wk_seq #(
         end
     end
 
-    // power, and the vg driver one cycle longer
+    // power, zeroing, and the vg driver one cycle longer
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            park <= PARK_BITS'(PARK_CYCLES);
-            pon  <= 1'b0;
-            vgen <= 1'b0;
+            park_count <= PARK_BITS'(PARK_CYCLES);
+            park       <= 1'b1;
+            pon        <= 1'b0;
+            vgen       <= 1'b0;
+            zero       <= 1'b0;
+            clamp      <= 1'b0;
         end else begin
-            if (park != '0) park <= park - 1'b1;
-            pon  <= pon_next;
-            vgen <= vgen_next;
+            if (park_count != '0) park_count <= park_count - 1'b1;
+            park  <= parked;
+            pon   <= pon_next;
+            vgen  <= vgen_next;
+            zero  <= zero_next;
+            clamp <= clamp_next;
         end
     end
 
