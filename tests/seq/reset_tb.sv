@@ -6,21 +6,23 @@ module reset_tb;
     logic rst_n = 1'b1;
     logic en = 1'bx;
     logic din = 1'bx;
-    logic pon, track, strobe, vgen, det, valid;
-    int   unknown = 0;
+    logic pon, track, strobe, vgen, zero, clamp, park, det, valid;
     int   checks = 0;
+
+    // counts as failed until the run reaches its end
+    int   unknown = 1;
 
     wk_seq #(.PARK_CYCLES(16)) dut (.*);
 
     always #5 clk = ~clk;
 
     task automatic look(string when);
-        logic [5:0] outputs;
-        outputs = {pon, track, strobe, vgen, det, valid};
+        logic [8:0] outputs;
+        outputs = {pon, track, strobe, vgen, zero, clamp, park, det, valid};
         checks++;
         if ($isunknown(outputs)) begin
             unknown++;
-            $display("unknown output %b (pon track strobe vgen det valid) %s at %0t", outputs, when, $time);
+            $display("unknown output %b (pon track strobe vgen zero clamp park det valid) %s at %0t", outputs, when, $time);
         end
     endtask
 
@@ -42,23 +44,25 @@ module reset_tb;
         end
         @(posedge clk) #3 begin en = 1'b1; din = 1'b1; end
 
-        repeat (40) begin
+        // the wake starts on the park's last cycle and decides 13 cycles later
+        repeat (48) begin
             @(posedge clk) #1 look("wake");
             @(negedge clk) #1 look("wake");
         end
 
-        // reset again in the middle of a decision
+        // reset again in the middle of a decision, as track falls
         @(posedge clk) #3 en = 1'b0;
         @(posedge clk) #3 en = 1'b1;
-        repeat (7) @(posedge clk);
+        repeat (12) @(posedge clk);
         #2 rst_n = 1'b0;
         #1 look("reset asserted mid-sequence");
-        if (pon || track || strobe || vgen || det || valid) begin
+        if (pon || track || strobe || vgen || zero || clamp || det || valid || !park) begin
             unknown++;
-            $display("outputs not cleared by reset at %0t", $time);
+            $display("outputs not cleared by reset, or park not restarted, at %0t", $time);
         end
         repeat (3) @(posedge clk) #1 look("in reset");
 
+        unknown--;
         $display("checks = %0d", checks);
         $display("x_outputs = %0d", unknown);
         $finish;
