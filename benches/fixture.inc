@@ -2,7 +2,7 @@
 
 * ip with its sequencer
 XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen trim3 trim2 trim1 trim0 dout wacten
-XSEQ vddd 0 clk rst_n en dout pon track strobe vgen det valid wk_sequencer
+XSEQ vddd 0 clk rst_n en dout pon track strobe vgen zero clamp park det valid wk_sequencer
 
 * The clock reaches only the cosimulated sequencer, so it comes through 50 ohm without a kit
 * buffer, whose edges cost two thirds of the chain's run time. Enable goes through a kit buffer,
