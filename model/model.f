@@ -1,3 +1,5 @@
+// the builds pass -Wno-fatal, which would leave wk_seq's phase order check a warning
+-Werror-USERFATAL
 wk_model_pkg.sv
 wk_shift_model.sv
 wk_rect_model.sv

@@ -5,11 +5,15 @@ module wacten_model (
     input  logic       track,
     input  logic       strobe,
     input  logic       vgen,
+    input  logic       zero,
+    input  logic       clamp,
+    input  logic       park,
     input  logic [3:0] trim,
     output logic       dout,
     input  real        amplitude_mvppd
 );
 
+    // vgen, zero, clamp and park are taken from the sequencer but not modelled
     logic pon_h, track_h, strobe_h, dec_h;
     real  amplitude, env, thr, env_held, thr_held;
 

@@ -10,12 +10,12 @@ module sweep_tb;
     logic       rst_n = 1'b0;
     logic       en = 1'b0;
     logic       dout;
-    logic       pon, track, strobe, vgen, det, valid;
+    logic       pon, track, strobe, vgen, zero, clamp, park, det, valid;
     logic [3:0] trim = 4'b1000;
     real        amplitude_mvppd = 0.0;
 
-    wk_seq #(.PARK_CYCLES(PARK_CYCLES)) sequencer (.clk, .rst_n, .en, .din(dout), .pon, .track, .strobe, .vgen, .det, .valid);
-    wacten_model dut (.pon, .track, .strobe, .vgen, .trim, .dout, .amplitude_mvppd);
+    wk_seq #(.PARK_CYCLES(PARK_CYCLES)) sequencer (.clk, .rst_n, .en, .din(dout), .pon, .track, .strobe, .vgen, .zero, .clamp, .park, .det, .valid);
+    wacten_model dut (.pon, .track, .strobe, .vgen, .zero, .clamp, .park, .trim, .dout, .amplitude_mvppd);
 
     always #5 clk = ~clk;
 

@@ -18,13 +18,13 @@ module wake_tb;
     logic       rst_n = 1'b0;
     logic       en = 1'b0;
     logic       dout;
-    logic       pon, track, strobe, vgen, det, valid;
+    logic       pon, track, strobe, vgen, zero, clamp, park, det, valid;
     logic [3:0] trim = 4'b1000;
     real        amplitude_mvppd = 0.0;
     int         table_file;
 
-    wk_seq sequencer (.clk, .rst_n, .en, .din(dout), .pon, .track, .strobe, .vgen, .det, .valid);
-    wacten_model dut (.pon, .track, .strobe, .vgen, .trim, .dout, .amplitude_mvppd);
+    wk_seq sequencer (.clk, .rst_n, .en, .din(dout), .pon, .track, .strobe, .vgen, .zero, .clamp, .park, .det, .valid);
+    wacten_model dut (.pon, .track, .strobe, .vgen, .zero, .clamp, .park, .trim, .dout, .amplitude_mvppd);
 
     // 100 MHz, first rising edge at 5 ns
     initial begin
