@@ -1,6 +1,6 @@
 # Wacten
 
-Wacten is a duty-cycled signal-detect wake-up receiver for the 3.3 V domain of an optical-link transceiver on IHP SG13G2. While the datapath sleeps, EN wakes it for about 90 ns. It decides whether the link partner is sending a 200 MHz burst on RXP/RXN, raises VALID with the decision on DET, and powers down again. A burst of 100 mVppd must assert DET, and one of 30 mVppd must not.
+Wacten is a duty-cycled signal-detect wake-up receiver for the 3.3 V domain of an optical-link transceiver on IHP SG13G2. While the datapath sleeps, EN wakes it for about 140 ns. It decides whether the link partner is sending a 200 MHz burst on RXP/RXN, raises VALID with the decision on DET, and powers down again. A burst of 100 mVppd must assert DET, and one of 30 mVppd must not.
 
 The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose current grows with the square of the amplitude. An identical replica rectifier, driven by a DC differential from a trimmed rppd ladder, makes the threshold at 40% of the 100 mVppd step, so the threshold tracks the conversion gain over corners. Two folded-cascode OTAs in unity-gain feedback copy the envelope and the threshold onto two equal cap_cmim hold capacitors (the envelope hold). A StrongARM latch compares the held nodes, and a 1.2 V sequencer in sg13g2_stdcell runs the wake.
 
@@ -111,7 +111,7 @@ The limits are a copy of the locked file in the project's shared folder (`rsync 
 
 ## Power-up
 
-VDDD and VDDA may rise in either order. RST_N must be held low until both supplies are valid. From the release of RST_N the sequencer holds PON and VGEN high for a park of 258 clock cycles, so that every bias line and VG settle with their loads on, and a wake asked for in that time starts on the park's last cycle. The first decision therefore starts 2.6 us after valid supplies at the earliest, which the power_up bench checks with supplies ramped from zero.
+VDDD and VDDA may rise in either order. RST_N must be held low until both supplies are valid. From the release of RST_N the sequencer holds PON, VGEN, ZERO and CLAMP high for a park of 258 clock cycles, so that every bias line and VG settle with their loads on and the chain is zeroed, and a wake asked for in that time starts on the park's last cycle. The first decision therefore starts 2.6 us after valid supplies at the earliest, which the power_up bench checks with supplies ramped from zero.
 
 ## Simulation notes
 
@@ -123,16 +123,40 @@ The drawn blocks (wk_bias, wk_ota, wk_hold) are placed from the kit's PCells by 
 
 ## Sequencer implementation
 
+Every wake zeroes the analog chain before it measures (correlated double sampling). The wake starts on the first rising clock edge that sees EN high once the park is over (c0), and each output changes on a rising edge counted from it, except STROBE, which rises on the falling edge half a cycle after TRACK falls. ZERO drives the gate shorts and CLAMP the clamps of the storage capacitors.
+
+| Edge | PON | TRACK | STROBE | VGEN | ZERO | CLAMP | Phase |
+|---|---|---|---|---|---|---|---|
+| c0 rising | 1 | 1 | 0 | 1 | 1 | 1 | zero |
+| c4 rising | 1 | 1 | 0 | 1 | 1 | 0 | release |
+| c5 rising | 1 | 1 | 0 | 1 | 0 | 0 | measure |
+| c11 rising | 1 | 0 | 0 | 1 | 0 | 0 | hold |
+| c11 falling | 1 | 0 | 1 | 1 | 0 | 0 | decide |
+| c13 rising | 0 | 0 | 0 | 1 | 0 | 0 | DET captured, VALID raised |
+| c14 rising | 0 | 0 | 0 | 0 | 0 | 0 | VG driver off |
+
+Because EN is sampled on the rising edge, VALID follows EN by 130 to 140 ns at 100 MHz. The counts are parameters of wk_seq, and elaboration stops unless CLAMP_CYCLES < ZERO_CYCLES < TRACK_CYCLES < DECIDE_CYCLES.
+
+| Parameter | Default | Edge |
+|---|---|---|
+| CLAMP_CYCLES | 4 | CLAMP falls |
+| ZERO_CYCLES | 5 | ZERO falls |
+| TRACK_CYCLES | 11 | TRACK falls |
+| DECIDE_CYCLES | 13 | DET and VALID captured, PON falls |
+| PARK_CYCLES | 256 | park ends |
+
+PARK is high from reset until the park counter runs out, on the 258th rising edge after the release of RST_N, and PON, ZERO and CLAMP fall on the same edge unless a wake starts on it. A wake asked for in the park starts on that edge, and ZERO and CLAMP stay high from the park until their own counts. Outside the park and outside a wake, ZERO and CLAMP are low. An edge that sees EN low drops PON, TRACK, STROBE, ZERO and CLAMP, and VGEN one cycle later. RST_N drops every output but PARK at once and starts the park again. Neither leaves any state for the next wake.
+
 The sequencer (rtl/wk_seq.sv, the same source that the chain cosimulates) is taken from RTL to a routed layout by the stock OpenROAD flow for ihp-sg13g2 at 100 MHz. `sh flow/seq_flow.sh` (or `make flow`) runs the flow into build/flow/ on two cores, with its settings in flow/wk_seq/config.mk and its constraints in flow/wk_seq/constraint.sdc. The flow repairs timing at the slow and fast corners together, with a 5% derate on every cell and net. Input and output budgets of 2 ns are counted from the mean clock arrival at the registers, so timing is repaired again once the clock tree is built. RST_N is asserted asynchronously and released through the two-stage synchroniser, so its path carries a one-period bound and no hold check.
 
 The figures are read from the final layout (6_final.odb). The route violations are the count of the router's own checker on that layout, with the fillers placed before detailed routing. Each corner is timed in an OpenROAD session of its own with only its own Liberty loaded, on parasitics extracted by OpenRCX with the platform's rules and scaled by 1.11 at slow and 0.89 at fast. The script stops with an error when a report is missing or cannot be read. The signoff bench seq_flow runs it for the rows sequencer_route, sequencer_setup_slack and sequencer_hold_slack.
 
 | Corner | Liberty | Setup slack (ns) | Hold slack (ns) | Route violations | Cells | Cell area (um²) |
 |---|---|---|---|---|---|---|
-| slow | 1.08 V, 125 °C | 2.262 | 0.320 | 0 | 111 | 1934 |
-| fast | 1.32 V, -40 °C | 2.574 | 0.100 | 0 | 111 | 1934 |
+| slow | 1.08 V, 125 °C | 2.259 | 0.308 | 0 | 132 | 2244 |
+| fast | 1.32 V, -40 °C | 2.573 | 0.101 | 0 | 132 | 2244 |
 
-These figures come from `signoff sim signoff/wacten.toml seq_flow` on commit 172263e, which took 53 s of user and 9 s of system CPU time in 60 s, and the whole CI run on 88e9e8e gave the same. The cell count excludes fillers and includes the port and clock buffers. The die is 111 um square, and the cells fill 36% of the core. The worst setup path runs from the falling-edge register behind STROBE to its output, which has half a period to meet its 2 ns budget. The worst hold path is EN into the served register at fast, repaired to the flow's 0.1 ns margin. Synthesis merges VALID with the served register, which holds the same value.
+These figures come from `signoff sim signoff/wacten.toml seq_flow` on commit 1aa4453, which took 61 s of user and 16 s of system CPU time in 65 s. The cell count excludes fillers and includes the port and clock buffers. The die is 117 um square, and the cells fill 35% of the core. The worst setup path runs from the falling-edge register behind STROBE to its output, which has half a period to meet its 2 ns budget. The worst hold path is DIN into the DET register at fast, repaired to the flow's 0.1 ns margin. Synthesis merges VALID with the served register, which holds the same value.
 
 ## Trim search
 

@@ -1,6 +1,6 @@
 # Wacten datasheet
 
-Wacten is a duty-cycled signal-detect wake-up receiver for the 3.3 V domain of an optical-link transceiver on IHP SG13G2. While the datapath sleeps, a rising EN wakes the IP for about 90 ns. It decides whether the link partner is sending a 200 MHz burst on RXP/RXN, raises VALID with the decision on DET and powers down again. A burst of 100 mVppd asserts DET and one of 30 mVppd must not.
+Wacten is a duty-cycled signal-detect wake-up receiver for the 3.3 V domain of an optical-link transceiver on IHP SG13G2. While the datapath sleeps, a rising EN wakes the IP for about 140 ns. It decides whether the link partner is sending a 200 MHz burst on RXP/RXN, raises VALID with the decision on DET and powers down again. A burst of 100 mVppd asserts DET and one of 30 mVppd must not.
 
 The input is AC-coupled onto a PMOS squaring pair in weak inversion. Its output ENV rises from an idle level by a step that grows with the square of the amplitude. A replica of the same rectifier, driven by a DC differential from a trimmed rppd ladder, makes the threshold THR at 40% of the 100 mVppd step at midscale trim, so the threshold follows the conversion gain over corners. Two folded-cascode followers copy ENV and THR onto two equal cap_cmim hold capacitors, both hold switches open on one edge, and a StrongARM latch compares the held nodes. A 1.2 V sequencer in sg13g2_stdcell runs the wake through eight level shifters.
 
@@ -43,13 +43,14 @@ An amplitude in this datasheet is the peak-to-peak differential EMF of a source 
 
 VDDD and VDDA may rise in either order, and RST_N must be held low until both are valid. From the release of RST_N the sequencer holds the analog part powered for a park of 258 clock cycles, so that every bias line and VG settle with their loads on. A wake asked for during the park starts on its last cycle. The first decision therefore starts 2.6 us after valid supplies at the earliest.
 
-| Clock cycle after EN is seen | PON | TRACK | STROBE | Action |
-|---|---|---|---|---|
-| c0 | 1 | 1 | 0 | analog part powered, hold switches closed |
-| c1 to c5 | 1 | 1 | 0 | rectifiers and followers settle onto the hold nodes |
-| c6 rising | 1 | 0 | 0 | both hold switches open |
-| c6 falling | 1 | 0 | 1 | latch decides |
-| c8 rising | 0 | 0 | 0 | DET captured, VALID raised, analog part powered down |
+| Clock cycle after EN is seen | PON | TRACK | STROBE | ZERO | CLAMP | Action |
+|---|---|---|---|---|---|---|
+| c0 | 1 | 1 | 0 | 1 | 1 | analog part powered, gates shorted and storage capacitors clamped |
+| c4 rising | 1 | 1 | 0 | 1 | 0 | clamps released |
+| c5 to c10 | 1 | 1 | 0 | 0 | 0 | rectifiers and followers settle onto the hold nodes |
+| c11 rising | 1 | 0 | 0 | 0 | 0 | both hold switches open |
+| c11 falling | 1 | 0 | 1 | 0 | 0 | latch decides |
+| c13 rising | 0 | 0 | 0 | 0 | 0 | DET captured, VALID raised, analog part powered down |
 
 DET and VALID hold until EN falls, and a new rising edge of EN starts a new decision. EN falling in mid-sequence powers the analog part down at once and leaves VALID low.
 
