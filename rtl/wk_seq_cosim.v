@@ -17,7 +17,7 @@ module wk_seq_cosim (
         .vgen  (out[5]),
         .zero  (out[4]),
         .clamp (out[3]),
-        .park_out(out[2]),
+        .park  (out[2]),
         .det   (out[1]),
         .valid (out[0])
     );
