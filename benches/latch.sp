@@ -4,7 +4,7 @@ wk_latch decision at 1 mV on held inputs
 VA vdda 0 {vdd}
 VD vddd 0 {vddd}
 IREF vdda ibias 10u
-XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc vg vdda 0 vdda 0 wk_bias
+XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc vdda 0 vdda 0 wk_bias
 
 VHA halfa 0 {vdd/2}
 VHD halfd 0 {vddd/2}

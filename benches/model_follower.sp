@@ -5,7 +5,7 @@ Wacten model fit, follower step onto its hold node
 VDDA vdda 0 {vdd}
 IBIAS 0 ibias 10u
 VHI hi 0 {vdd}
-XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc vg hi 0 hi 0 wk_bias
+XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc hi 0 hi 0 wk_bias
 
 * 0.8 V steps up and down with 1 ns edges, from the rectifier's source impedance
 VSTEP src 0 pwl(0 1.4 20n 1.4 21n 2.2 80n 2.2 81n 1.4)

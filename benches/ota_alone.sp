@@ -3,7 +3,7 @@ Wacten follower loop alone, hold switch open
 VDDA vdda 0 {vdd}
 IBIAS 0 ibias 10u
 VHI hi 0 {vdd}
-XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc vg hi 0 hi 0 wk_bias
+XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc hi 0 hi 0 wk_bias
 
 * loops broken at INN by a large L and C, source impedance of the rectifier
 VAC acs 0 DC 0 AC 1

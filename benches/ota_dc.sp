@@ -3,7 +3,7 @@ Wacten follower transfer with its hold load
 VDDA vdda 0 {vdd}
 IBIAS 0 ibias 10u
 VHI hi 0 {vdd}
-XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc vg hi 0 hi 0 wk_bias
+XBIAS vdda 0 ibias vbn vbp vcn vcp vcasc hi 0 hi 0 wk_bias
 
 * follower from the rectifier's source impedance, tracking into the hold node and a latch input
 VIN src 0 1.8

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure.waveform import MeasureError, crossings, emit, read_table, run_folder, sample
 
-COLUMNS = ("time", "en", "valid", "det", "track", "amp", "vg", "vg_error", "gate_cm_diff", "margin")
+COLUMNS = ("time", "en", "valid", "det", "track", "zero", "amp", "vg", "gate_cm_diff", "margin")
 
 # burst amplitude classes in volts peak-to-peak differential
 STRONG = (0.065, 0.2)
@@ -21,6 +21,7 @@ MARGIN_DELAY = 4e-9
 class Wake:
     enable: float
     valid: float
+    release: float
     hold: float
     amplitude: float
     decision: int
@@ -32,7 +33,8 @@ class Wake:
 
 
 def wakes(table, logic_high):
-    """Each rising edge of EN, paired with the VALID edge that ends it and the TRACK edge that opens the hold."""
+    """Each rising edge of EN, paired with the VALID edge that ends it, the ZERO edge that ends its zero phase
+    and the TRACK edge that opens the hold."""
     time = table["time"]
     level = logic_high / 2
     enables = crossings(time, table["en"], level, 1)
@@ -41,6 +43,7 @@ def wakes(table, logic_high):
     valids = crossings(time, table["valid"], level, 1)
     valid_falls = crossings(time, table["valid"], level, -1)
     holds = crossings(time, table["track"], level, -1)
+    releases = crossings(time, table["zero"], level, -1)
     found = []
     for number, enable in enumerate(enables):
         end = enables[number + 1] if number + 1 < enables.size else time[-1]
@@ -52,11 +55,14 @@ def wakes(table, logic_high):
         hold = holds[(holds > enable) & (holds < valid[0])]
         if hold.size == 0:
             raise MeasureError(f"the hold never opens in the wake at {enable * 1e9:.1f} ns")
+        release = releases[(releases > enable) & (releases < hold[0])]
+        if release.size == 0:
+            raise MeasureError(f"the zero phase never ends before the hold in the wake at {enable * 1e9:.1f} ns")
         fall = valid_falls[valid_falls > valid[0]]
         settled = (valid[0] + (fall[0] if fall.size else time[-1])) / 2
         decision = sample(time, table["det"], settled)[0]
         margin = sample(time, table["margin"], hold[0] + MARGIN_DELAY)[0]
-        found.append(Wake(enable, valid[0], hold[0], sample(time, table["amp"], enable)[0], int(decision > level), margin))
+        found.append(Wake(enable, valid[0], release[0], hold[0], sample(time, table["amp"], enable)[0], int(decision > level), margin))
     return found
 
 
@@ -85,14 +91,20 @@ def figures(table, logic_high):
 
     time = table["time"]
     holds = np.array([wake.hold for wake in found])
+    releases = np.array([wake.release for wake in found])
     vg_at_hold = sample(time, table["vg"], holds)
+
+    # what moves between the end of the zero phase and the hold reaches the decision
+    def moved(column):
+        return np.max(np.abs(sample(time, table[column], holds) - sample(time, table[column], releases))) * 1e3
+
     result = {
         "det_100": min(wake.decision for wake in strong),
         "margin_100_mv": min(wake.margin for wake in strong) * 1e3,
         "wake_ns": max(wake.delay for wake in found) * 1e9,
         "wakes": len(found),
-        "gate_cm_diff_mv": np.max(np.abs(sample(time, table["gate_cm_diff"], holds))) * 1e3,
-        "vg_err_mv": np.max(np.abs(sample(time, table["vg_error"], holds))) * 1e3,
+        "gate_cm_move_mv": moved("gate_cm_diff"),
+        "vg_move_mv": moved("vg"),
         "vg_spread_mv": (vg_at_hold.max() - vg_at_hold.min()) * 1e3,
     }
     if weak:

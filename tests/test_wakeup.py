@@ -30,12 +30,12 @@ def record(cases, length=None):
         table["valid"] += pulse(time, valid, valid + 31e-9)
         table["det"] += pulse(time, valid, valid + 31e-9, HIGH * decision)
         table["track"] += pulse(time, enable + 8e-9, hold)
+        table["zero"] += pulse(time, enable + 8e-9, enable + 30e-9)
         window = (time > enable - 50e-9) & (time < valid + 60e-9)
         table["amp"][window] = amplitude
         near = np.abs(time - hold) < 3e-9
         table["vg"][near] = vg
         table["gate_cm_diff"][near] = cm
-        table["vg_error"][near] = vg - 2.5
         table["margin"][(time > hold) & (time < valid)] = held[0] if held else (0.1 if decision else -0.05)
     return table
 
@@ -78,8 +78,8 @@ def test_a_false_weak_wake_is_found_in_both_orders(decisions):
 def test_hold_time_figures_take_the_largest_magnitude(order):
     table = record([(100e-9, 90e-9, 1, 0.1, 2.5 + 0.3e-3, order[0]), (500e-9, 90e-9, 0, 0.03, 2.5 - 0.1e-3, order[1])])
     result = wakeup.figures(table, HIGH)
-    assert result["gate_cm_diff_mv"] == pytest.approx(0.2, abs=1e-6)
-    assert result["vg_err_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert result["gate_cm_move_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert result["vg_move_mv"] == pytest.approx(0.3, abs=1e-6)
     assert result["vg_spread_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
@@ -90,6 +90,24 @@ def test_margins_take_the_worst_wake_in_both_orders(margins):
     result = wakeup.figures(table, HIGH)
     assert result["margin_100_mv"] == pytest.approx(120.0, abs=1e-6)
     assert result["margin_30_mv"] == pytest.approx(-55.0, abs=1e-6)
+
+
+def test_movement_is_counted_from_the_end_of_the_zero_phase():
+    table = record([(100e-9, 90e-9, 1, 0.1, 2.5 + 0.3e-3, 0.2e-3), (500e-9, 90e-9, 0, 0.03, 2.5, 0)])
+    time = table["time"]
+    zero_phase = (time > 100e-9) & (time < 131e-9)
+    table["vg"][zero_phase] = 2.5 + 0.3e-3
+    table["gate_cm_diff"][zero_phase] = 0.25e-3
+    result = wakeup.figures(table, HIGH)
+    assert result["vg_move_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["gate_cm_move_mv"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_a_wake_without_a_zero_phase_fails():
+    table = record([(100e-9, 90e-9, 1, 0.1, 2.5, 0), (500e-9, 90e-9, 0, 0.03, 2.5, 0)])
+    table["zero"][table["time"] > 400e-9] = 0
+    with pytest.raises(MeasureError, match="zero phase"):
+        wakeup.figures(table, HIGH)
 
 
 def test_margin_is_read_after_the_hold_opens():
