@@ -19,7 +19,7 @@ XVG VDDA VSS vbn vg park_h park_hb wk_vg
 
 * gate networks, main and replica, the replica's plates on ground
 XIN_MAIN RXP RXN gp_main gn_main vg vg zero_h zero_hb VDDA VSS wk_input
-XIN_REP VSS VSS gp_rep gn_rep tp tn zero_h zero_hb VDDA VSS wk_input
+XIN_REP VSS VSS gp_rep gn_rep tp tn zero_h zero_hb VDDA VSS wk_input rb_l=0.55u
 XLADDER VDDA VSS vg tp tn vbp vbn pon_h pon_hb trim3_h trim2_h trim1_h trim0_h trim3_hb trim2_hb trim1_hb trim0_hb wk_ladder
 
 * rectifiers

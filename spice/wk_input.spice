@@ -1,4 +1,4 @@
-.subckt wk_input RXP RXN GP GN BP BN ZERO ZEROB VDDA VSS
+.subckt wk_input RXP RXN GP GN BP BN ZERO ZEROB VDDA VSS rb_l=6u
 
 * coupling capacitors
 XCP1 RXP GP cap_cmim w=51.6u l=51.6u $ four 4 pF plates, 85% at 200 mhz
@@ -11,8 +11,10 @@ XCN3 RXN GN cap_cmim w=51.6u l=51.6u
 XCN4 RXN GN cap_cmim w=51.6u l=51.6u
 
 * gate bias resistors
-XRP GP BP VSS rppd w=2u l=6u $ 810 ohm, gate tau 15 ns
-XRN GN BN VSS rppd w=2u l=6u
+* The replica's taps already carry most of its 810 ohm, so it takes a shorter R_b and both gate
+* pairs keep one common-mode time constant.
+XRP GP BP VSS rppd w=2u l={rb_l} $ 810 ohm at 6 um, gate tau 15 ns
+XRN GN BN VSS rppd w=2u l={rb_l}
 
 * zeroing short, four instances
 * About 30 ohm leaves under a fifth of a 1 Vppd burst on the gates, so that the

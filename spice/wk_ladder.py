@@ -42,14 +42,14 @@ for side, name in (("U", "upper"), ("L", "lower")):
     lines.append("")
 
 for tree, (tap, output) in (("P", ("U", "TP")), ("N", ("L", "TN"))):
-    lines.append(f"* {output} tree" + (", wide switches keep the four in series near 300 ohm" if tree == "P" else ""))
+    lines.append(f"* {output} tree" + (", wide switches keep the four in series near 250 ohm" if tree == "P" else ""))
     for level, (source, target, count) in enumerate(((tap, "A", 8), ("A", "B", 4), ("B", "C", 2), ("C", None, 1))):
         for j in range(count):
             for half in (0, 1):
                 node_in = f"{source}{2 * j + half}" if level == 0 else f"{tree}{source}{2 * j + half}"
                 node_out = output if target is None else f"{tree}{target}{j}"
                 gate = f"TRIM{level}" + ("B" if half else "")
-                lines.append(f"XS{tree}{level}{2 * j + half} {node_in} {gate} {node_out} VDDA sg13_hv_pmos w=40u l=0.45u")
+                lines.append(f"XS{tree}{level}{2 * j + half} {node_in} {gate} {node_out} VDDA sg13_hv_pmos w=120u l=0.45u ng=3")
     lines.append("")
 
 nets = ["SP", "SN"] + [f"U{k}" for k in range(16)] + [f"L{k}" for k in range(16)]

@@ -51,69 +51,69 @@ XRL13 L12 L13 VSS rppd w=20u l=0.55u
 XRL14 L13 L14 VSS rppd w=20u l=0.53u
 XRL15 L14 L15 VSS rppd w=20u l=0.50u
 
-* TP tree, wide switches keep the four in series near 300 ohm
-XSP00 U0 TRIM0 PA0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP01 U1 TRIM0B PA0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP02 U2 TRIM0 PA1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP03 U3 TRIM0B PA1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP04 U4 TRIM0 PA2 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP05 U5 TRIM0B PA2 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP06 U6 TRIM0 PA3 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP07 U7 TRIM0B PA3 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP08 U8 TRIM0 PA4 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP09 U9 TRIM0B PA4 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP010 U10 TRIM0 PA5 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP011 U11 TRIM0B PA5 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP012 U12 TRIM0 PA6 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP013 U13 TRIM0B PA6 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP014 U14 TRIM0 PA7 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP015 U15 TRIM0B PA7 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP10 PA0 TRIM1 PB0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP11 PA1 TRIM1B PB0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP12 PA2 TRIM1 PB1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP13 PA3 TRIM1B PB1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP14 PA4 TRIM1 PB2 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP15 PA5 TRIM1B PB2 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP16 PA6 TRIM1 PB3 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP17 PA7 TRIM1B PB3 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP20 PB0 TRIM2 PC0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP21 PB1 TRIM2B PC0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP22 PB2 TRIM2 PC1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP23 PB3 TRIM2B PC1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSP30 PC0 TRIM3 TP VDDA sg13_hv_pmos w=40u l=0.45u
-XSP31 PC1 TRIM3B TP VDDA sg13_hv_pmos w=40u l=0.45u
+* TP tree, wide switches keep the four in series near 250 ohm
+XSP00 U0 TRIM0 PA0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP01 U1 TRIM0B PA0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP02 U2 TRIM0 PA1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP03 U3 TRIM0B PA1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP04 U4 TRIM0 PA2 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP05 U5 TRIM0B PA2 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP06 U6 TRIM0 PA3 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP07 U7 TRIM0B PA3 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP08 U8 TRIM0 PA4 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP09 U9 TRIM0B PA4 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP010 U10 TRIM0 PA5 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP011 U11 TRIM0B PA5 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP012 U12 TRIM0 PA6 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP013 U13 TRIM0B PA6 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP014 U14 TRIM0 PA7 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP015 U15 TRIM0B PA7 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP10 PA0 TRIM1 PB0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP11 PA1 TRIM1B PB0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP12 PA2 TRIM1 PB1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP13 PA3 TRIM1B PB1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP14 PA4 TRIM1 PB2 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP15 PA5 TRIM1B PB2 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP16 PA6 TRIM1 PB3 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP17 PA7 TRIM1B PB3 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP20 PB0 TRIM2 PC0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP21 PB1 TRIM2B PC0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP22 PB2 TRIM2 PC1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP23 PB3 TRIM2B PC1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP30 PC0 TRIM3 TP VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSP31 PC1 TRIM3B TP VDDA sg13_hv_pmos w=120u l=0.45u ng=3
 
 * TN tree
-XSN00 L0 TRIM0 NA0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN01 L1 TRIM0B NA0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN02 L2 TRIM0 NA1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN03 L3 TRIM0B NA1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN04 L4 TRIM0 NA2 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN05 L5 TRIM0B NA2 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN06 L6 TRIM0 NA3 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN07 L7 TRIM0B NA3 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN08 L8 TRIM0 NA4 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN09 L9 TRIM0B NA4 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN010 L10 TRIM0 NA5 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN011 L11 TRIM0B NA5 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN012 L12 TRIM0 NA6 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN013 L13 TRIM0B NA6 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN014 L14 TRIM0 NA7 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN015 L15 TRIM0B NA7 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN10 NA0 TRIM1 NB0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN11 NA1 TRIM1B NB0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN12 NA2 TRIM1 NB1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN13 NA3 TRIM1B NB1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN14 NA4 TRIM1 NB2 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN15 NA5 TRIM1B NB2 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN16 NA6 TRIM1 NB3 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN17 NA7 TRIM1B NB3 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN20 NB0 TRIM2 NC0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN21 NB1 TRIM2B NC0 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN22 NB2 TRIM2 NC1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN23 NB3 TRIM2B NC1 VDDA sg13_hv_pmos w=40u l=0.45u
-XSN30 NC0 TRIM3 TN VDDA sg13_hv_pmos w=40u l=0.45u
-XSN31 NC1 TRIM3B TN VDDA sg13_hv_pmos w=40u l=0.45u
+XSN00 L0 TRIM0 NA0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN01 L1 TRIM0B NA0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN02 L2 TRIM0 NA1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN03 L3 TRIM0B NA1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN04 L4 TRIM0 NA2 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN05 L5 TRIM0B NA2 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN06 L6 TRIM0 NA3 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN07 L7 TRIM0B NA3 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN08 L8 TRIM0 NA4 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN09 L9 TRIM0B NA4 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN010 L10 TRIM0 NA5 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN011 L11 TRIM0B NA5 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN012 L12 TRIM0 NA6 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN013 L13 TRIM0B NA6 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN014 L14 TRIM0 NA7 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN015 L15 TRIM0B NA7 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN10 NA0 TRIM1 NB0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN11 NA1 TRIM1B NB0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN12 NA2 TRIM1 NB1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN13 NA3 TRIM1B NB1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN14 NA4 TRIM1 NB2 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN15 NA5 TRIM1B NB2 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN16 NA6 TRIM1 NB3 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN17 NA7 TRIM1B NB3 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN20 NB0 TRIM2 NC0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN21 NB1 TRIM2B NC0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN22 NB2 TRIM2 NC1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN23 NB3 TRIM2B NC1 VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN30 NC0 TRIM3 TN VDDA sg13_hv_pmos w=120u l=0.45u ng=3
+XSN31 NC1 TRIM3B TN VDDA sg13_hv_pmos w=120u l=0.45u ng=3
 
 Cw_sp SP VSS 2f
 Cw_sn SN VSS 2f

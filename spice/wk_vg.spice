@@ -3,8 +3,8 @@
 * always-on element, the pairs' current density at 1/320 of I_sum
 XS sv VSS VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u $ the pairs' source switch density
 XD VG VG sv VDDA sg13_hv_pmos w=10u l=0.5u ng=2
-XN1 VG VBN n1 VSS sg13_hv_nmos w=0.5u l=8u $ vbn unit over 32, 0.3 ua
-XN2 n1 VBN VSS VSS sg13_hv_nmos w=0.5u l=8u
+XN1 VG VBN n1 VSS sg13_hv_nmos w=1u l=8u $ vbn unit over 32, 0.3 ua
+XN2 n1 VBN VSS VSS sg13_hv_nmos w=1u l=8u
 
 * VG rides on VDDA like the pairs' sources
 XC1 VG VDDA cap_cmim w=51.6u l=51.6u $ 4 pF
