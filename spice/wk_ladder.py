@@ -25,6 +25,12 @@ lines = [
     "XSP SP PONB VDDA VDDA sg13_hv_pmos w=40u l=0.45u $ 1 um a ua",
 ]
 lines += [f"XP{unit} U15 VBP SP VDDA sg13_hv_pmos w=10u l=2u" for unit in range(1, 5)]
+lines += [
+    "* The string hangs on VG, whose only return is its 0.3 uA element, so the push must",
+    "* equal the pull. The pull sinks run at a higher drain voltage than the VBN reference,",
+    "* and this sliver makes up their extra 1.1 uA at typical.",
+    "XP5 U15 VBP SP VDDA sg13_hv_pmos w=1.1u l=2u",
+]
 lines += ["XSN SN PON VSS VSS sg13_hv_nmos w=10u l=0.45u $ a few mv at 40 ua"]
 lines += [f"XN{unit} L15 VBN SN VSS sg13_hv_nmos w=4u l=2u" for unit in range(1, 5)]
 lines += [

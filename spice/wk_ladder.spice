@@ -7,6 +7,10 @@ XP1 U15 VBP SP VDDA sg13_hv_pmos w=10u l=2u
 XP2 U15 VBP SP VDDA sg13_hv_pmos w=10u l=2u
 XP3 U15 VBP SP VDDA sg13_hv_pmos w=10u l=2u
 XP4 U15 VBP SP VDDA sg13_hv_pmos w=10u l=2u
+* The string hangs on VG, whose only return is its 0.3 uA element, so the push must
+* equal the pull. The pull sinks run at a higher drain voltage than the VBN reference,
+* and this sliver makes up their extra 1.1 uA at typical.
+XP5 U15 VBP SP VDDA sg13_hv_pmos w=1.1u l=2u
 XSN SN PON VSS VSS sg13_hv_nmos w=10u l=0.45u $ a few mv at 40 ua
 XN1 L15 VBN SN VSS sg13_hv_nmos w=4u l=2u
 XN2 L15 VBN SN VSS sg13_hv_nmos w=4u l=2u
