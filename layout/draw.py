@@ -229,12 +229,14 @@ def tap_ring(block, x0, y0, x1, y1, net, kind="p"):
     for x_side in (x0, x1 - width):
         block.rect("metal1", x_side + edge, y0 + edge, x_side + width - edge, y1 - edge)
 
-    # strap from the top side to the trunk
+    # strap from the top side to the trunk, starting at the ring's far end so that it covers the whole side
     y = y1 - width / 2
+    x_trunk = block.trunk_x(net)
+    start, step = (x0, 1) if x_trunk > x0 else (x1, -1)
     for index in range(4):
-        block.via(1, x0 + 1.0 + index, y)
-        block.via(2, x0 + 1.0 + index, y)
-    block.rect("metal3", x0 + 0.85, y - 0.15, block.trunk_x(net) + 0.2, y + 0.15)
+        block.via(1, start + step * (1.0 + index), y)
+        block.via(2, start + step * (1.0 + index), y)
+    block.rect("metal3", start + step * 0.85, y - 0.15, x_trunk + step * 0.2, y + 0.15)
     block.tap(net, y)
 
 
