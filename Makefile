@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/wk_seq.vvp
-DRAWN := wk_ota wk_hold wk_bias
+DRAWN := wk_ota wk_hold wk_bias wk_store
 GDS := $(DRAWN:%=build/gds/%.gds)
 LVS := $(DRAWN:%=build/lvs/%.spice)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -30,17 +30,19 @@ layout: $(GDS) $(LVS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	klayout -zz -r $<
 
-# wk_bias takes its devices from its netlist
+# wk_bias and wk_store take their devices from their netlists
 build/gds/wk_bias.gds: layout/netlist.py spice/wk_bias.spice
+build/gds/wk_store.gds: layout/netlist.py spice/wk_store.spice
 
 # the drawn blocks are compared without their estimated wire loads
 build/lvs/%.spice: spice/%.spice
 	mkdir -p $(dir $@)
 	grep -v '^Cw_' $< > $@
 
-image: build/gds/wk_ota.gds build/gds/wk_bias.gds
+image: build/gds/wk_ota.gds build/gds/wk_bias.gds build/gds/wk_store.gds
 	GDS=build/gds/wk_ota.gds PNG=doc/images/wk_ota.png klayout -zz -r layout/png.py
 	GDS=build/gds/wk_bias.gds PNG=doc/images/wk_bias.png klayout -zz -r layout/png.py
+	GDS=build/gds/wk_store.gds PNG=doc/images/wk_store.png klayout -zz -r layout/png.py
 
 DATASHEET_CONFIG := signoff/datasheet/wacten_datasheet.toml
 
