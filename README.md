@@ -119,7 +119,9 @@ Every deck runs with `method=gear reltol=1e-4 rshunt=1e12`. The shunt (1 pA/V on
 
 Every deck that holds the whole top starts from both supplies at zero (benches/ramp.inc, `tran ... uic`), releases RST_N once they are valid and lets the sequencer's park settle the bias, so no deck depends on a Newton start for its operating point. The clock reaches only the cosimulated sequencer's bridge, so it is fed through 50 ohm with 1 ns edges and no kit buffer; the chain clocks the sequencer only around each wake and gives the transient a 20 ns maximum step, because the sleeps carry no edges. A clock made in the logic domain would be cheaper, but the Icarus shim cannot step back when the analog solver rejects a step after a clock event, and the time reversal it then reports voids the run.
 
-The drawn blocks (wk_bias, wk_ota, wk_hold) are placed from the kit's PCells by the KLayout scripts in layout/, which `make layout` runs into build/gds/; wk_bias takes its devices from its netlist through layout/netlist.py and stops with an error when a device is not placed. Switching nets (PON, PONB, VGEN, VGENB and the switched drains) are kept off the tracks and trunks beside the bias lines, because their drawn coupling kicked VBN and VCP at every wake (notes wk_ota-power-switch-tracks and wk_bias-switching-tracks). `make image` draws doc/images/wk_ota.png and wk_bias.png.
+The drawn blocks (wk_bias, wk_ota, wk_hold, wk_store) are placed from the kit's PCells by the KLayout scripts in layout/, which `make layout` runs into build/gds/; wk_bias and wk_store take their devices from their netlists through layout/netlist.py and stop with an error when a device is not placed. Switching nets (PON, PONB, VGEN, VGENB and the switched drains) are kept off the tracks and trunks beside the bias lines, because their drawn coupling kicked VBN and VCP at every wake (notes wk_ota-power-switch-tracks and wk_bias-switching-tracks). `make image` draws doc/images/wk_ota.png, wk_bias.png and wk_store.png.
+
+wk_store is drawn as two mirror images about a column of trunks that carries the shared nets (CLAMP, CLAMPB, MID and the supplies). Each storage capacitor has its clamp and dummies below it, and its floating plate (ENVZ or THRZ) is joined on the outer side of the block, with a tie ring or at least two trunk pitches between it and any switching net. The extracted ENVZ and THRZ agree within 0.02 fF to every neighbour. signoff/wk_store.toml judges the block alone, and the whole chain still simulates it from its schematic.
 
 ## Sequencer implementation
 
