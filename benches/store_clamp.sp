@@ -31,7 +31,7 @@ meas tran envz_late find v(envz) at=60.4n
 meas tran thrz_late find v(thrz) at=60.4n
 meas tran mid_settled find v(xstore.mid) at=300n
 let mid_err_mv = abs(envz_edge - mid_settled)*1e3
-let mismatch_mv = (envz_late - thrz_late)*1e3
+let mismatch_mv = abs(envz_late - thrz_late)*1e3
 echo "mid_err_mv = $&mid_err_mv"
 echo "mismatch_mv = $&mismatch_mv"
 .endc
