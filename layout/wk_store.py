@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, "layout")
-from draw import TRUNK_PITCH, UM, Block, Group, draw_trunks, rppd, trunks, write
+from draw import TRUNK_PITCH, Block, Group, draw_trunks, rppd, trunks, write
 from netlist import MOS, flatten
 
 SOURCES = ["spice/wk_store.spice"]
@@ -15,7 +15,8 @@ SIDES = [
     ("XCE", ["XNED", "XNE"], ["XPED", "XPE"]),
     ("XCT", ["XNTD", "XNT"], ["XPTD", "XPT"]),
 ]
-SWITCH = ["XMS"]
+# divider switches from the bottom up, each in a group with its own tie ring
+SWITCHES = [("p", ["XMS"]), ("n", ["XMN"])]
 RESISTORS = ["XRT", "XRB"]
 MID_CAP = "XCM"
 
@@ -23,11 +24,12 @@ MID_CAP = "XCM"
 WIDEST = 10.0
 
 # the column between the sides, centred on MID so that CLAMP and CLAMPB lie one each side of it
-COLUMN = ["PONB", "VSS", "CLAMP", "MID", "CLAMPB", "VDDA", "ms"]
+COLUMN = ["PON", "PONB", "VSS", "CLAMP", "MID", "CLAMPB", "VDDA", "ms", "mb"]
 
 ports, devices = flatten(SOURCES, "wk_store")
 by_name = {device.name: device for device in devices}
-placed = [name for cap, nmos, pmos in SIDES for name in [cap] + nmos + pmos] + SWITCH + RESISTORS + [MID_CAP]
+placed = [name for cap, nmos, pmos in SIDES for name in [cap] + nmos + pmos]
+placed += [name for _, names in SWITCHES for name in names] + RESISTORS + [MID_CAP]
 unplaced = sorted(set(by_name) - set(placed))
 unknown = sorted(set(placed) - set(by_name))
 twice = sorted({name for name in placed if placed.count(name) > 1})
@@ -70,6 +72,18 @@ def side_group(kind, x0, y0, names, node, mirrored):
         pieces.reverse()
     gates = channel_order([gate for _, gate, *_ in pieces])
     ends = channel_order([net for left, _, right, *_ in pieces for net in (left, right)], first=[node])
+    row = group.row(gates, ends)
+    for piece in pieces:
+        row.add(*piece)
+    group.plan()
+    return group
+
+
+def switch_group(kind, x0, y0, names):
+    group = Group(block, kind, x0, y0)
+    pieces = [piece for name in names for piece in parts(name, kind, "VSS" if kind == "n" else "VDDA")]
+    gates = channel_order([gate for _, gate, *_ in pieces])
+    ends = channel_order([net for left, _, right, *_ in pieces for net in (left, right)])
     row = group.row(gates, ends)
     for piece in pieces:
         row.add(*piece)
@@ -130,27 +144,26 @@ def mirror(x):
 side_nets = {net for name in (left_cap, right_cap) for net in by_name[name].nets}
 missing = sorted({net for device in devices for net in device.nets} - side_nets - set(COLUMN))
 idle = sorted(net for net in COLUMN if not any(net in device.nets for device in devices))
-if missing or idle:
-    raise RuntimeError(f"wk_store column: no trunk for {missing}, no device on {idle}")
+bare = sorted(set(ports) - side_nets - set(COLUMN))
+if missing or idle or bare:
+    raise RuntimeError(f"wk_store column: no trunk for {missing}, no device on {idle}, ports left bare {bare}")
 trunks(block, COLUMN, x_axis - COLUMN.index("MID") * TRUNK_PITCH)
 
-# mid-level capacitor, turned so that both its plates come out on its top edge next to the column
+# mid-level capacitor centred under the column, turned so that both its plates come out at its top right corner
 mid_side = by_name[MID_CAP].size("w")
-x_mid = block.trunk_x("MID") + 3.2
-mid_plates = plate(MID_CAP, pya.DTrans(pya.DTrans.R90, x_mid, 0))
+mid_plates = plate(MID_CAP, pya.DTrans(pya.DTrans.R90, x_axis + mid_side / 2, 0))
 
-# divider: the switch on the left, and the resistors on the right, offset in height so that the straps of one
-# pass clear of the other's vias
+# divider: the switches stacked on the left, and the resistors on the right, offset in height so that the
+# straps of one pass clear of the other's vias
 y_divider = mid_side + 5.0
 x_group = x_cap + 1.2
-switch = Group(block, "p", x_group, y_divider)
-pieces = [piece for name in SWITCH for piece in parts(name, "p", "VDDA")]
-gates = channel_order([gate for _, gate, *_ in pieces])
-ends = channel_order([net for left, _, right, *_ in pieces for net in (left, right)])
-row = switch.row(gates, ends)
-for piece in pieces:
-    row.add(*piece)
-_, y_switch = switch.plan()
+switches = []
+y = y_divider
+for kind, names in SWITCHES:
+    group = switch_group(kind, x_group, y, names)
+    switches.append((group, kind))
+    y = group.y1 + 2.5
+y_switch = switches[-1][0].y1
 
 y_resistor = y_divider + 3.5
 resistor_tops = []
@@ -181,21 +194,13 @@ for name in (left_cap, right_cap):
         block.trunks[net] = store_plates[net][0]
         block.tap(net, store_plates[net][1])
 
-for group, kind in groups + [(switch, "p")]:
+for group, kind in groups + switches:
     group.draw("VSS" if kind == "n" else "VDDA")
 for net, (x, y) in mid_plates.items():
     to_trunk(net, x, y)
 for channel in block.tracks:
     channel.draw()
 draw_trunks(block, ports)
-
-# a port that no device uses still gets its pin, for LVS to find it
-for index, net in enumerate(net for net in ports if net not in block.trunks):
-    x = block.trunk_x(COLUMN[0]) - TRUNK_PITCH * (index + 1)
-    y = y_divider - 2.0
-    block.rect("metal4", x - 0.2, y, x + 0.2, y + 1.0)
-    block.rect("metal4_pin", x - 0.2, y, x + 0.2, y + 1.0)
-    block.top.shapes(block.layers["metal4_pin"]).insert(pya.Text(net, pya.Trans(round(x * UM), round((y + 0.5) * UM))))
 
 os.makedirs("build/gds", exist_ok=True)
 write(block, "build/gds/wk_store.gds")
