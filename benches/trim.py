@@ -20,19 +20,19 @@ MIDSCALE = 8
 STEPS = 5
 DETECT = 0.06
 QUIET = 0.03
-COLUMNS = ("time", "en", "valid", "det", "track", "amp", "margin", "trim3", "trim2", "trim1", "trim0")
+COLUMNS = ("time", "en", "valid", "det", "track", "zero", "amp", "margin", "trim3", "trim2", "trim1", "trim0")
 
 # wake timing in seconds. The first wake is asked for inside the park and starts on its last cycle.
 # It carries no burst and only settles the chain, because the first wake after the park held 15 mV
 # more than the next one at 60 mVppd (code 1000, typical), and every code is judged after a sleep.
 FIRST = 2768e-9
-SLEEP = 430e-9
+SLEEP = 470e-9
 PAIR = 2 * SLEEP
-READ = 120e-9
+READ = 155e-9
 LEAD = 30e-9
-TAIL = 80e-9
-ENABLE = 130e-9
-CHANGE = 200e-9
+TAIL = 130e-9
+ENABLE = 170e-9
+CHANGE = 230e-9
 
 DECK = """Wacten trim search at 60 and 30 mVppd, one pair of wakes a code after a settling wake
 .include {header}
@@ -52,7 +52,7 @@ VCLK0 clk_0 0 PULSE(0 {{vddd}} 4.5n 1n 1n 4n 10n 293)
 {clocks}
 
 .control
-save v(en) v(valid) v(det) v(track) v(amp) v(xdut.env_held) v(xdut.thr_held) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(en) v(valid) v(det) v(track) v(zero) v(amp) v(xdut.env_held) v(xdut.thr_held) v(trim3) v(trim2) v(trim1) v(trim0)
 {stops}
 let logic = {logic}
 let half = logic/2
@@ -128,6 +128,7 @@ let en = v(en)
 let valid = v(valid)
 let det = v(det)
 let track = v(track)
+let zero = v(zero)
 let amp = v(amp)
 let margin = v(xdut.env_held) - v(xdut.thr_held)
 let trim3 = v(trim3)
@@ -136,7 +137,7 @@ let trim1 = v(trim1)
 let trim0 = v(trim0)
 set wr_singlescale
 set wr_vecnames
-wrdata {record} en valid det track amp margin trim3 trim2 trim1 trim0
+wrdata {record} en valid det track zero amp margin trim3 trim2 trim1 trim0
 echo "trim search done"
 quit 0
 .endc
@@ -164,7 +165,7 @@ def deck_text(header, netlist, sequencer, record, logic_high):
     clocks = []
     for number, time in enumerate(times[1:], start=1):
         node = "clk_src" if number == len(times) - 1 else f"clk_{number}"
-        clocks.append(f"VCLK{number} {node} clk_{number - 1} PULSE(0 {{vddd}} {(time - 13.5e-9) * 1e9:.1f}n 1n 1n 4n 10n 18)")
+        clocks.append(f"VCLK{number} {node} clk_{number - 1} PULSE(0 {{vddd}} {(time - 13.5e-9) * 1e9:.1f}n 1n 1n 4n 10n 22)")
     pauses = [FIRST + PAIR * step + 2 * SLEEP + CHANGE for step in range(STEPS - 1)]
     stops = [f"stop when time = {pause * 1e9:.1f}n" for pause in pauses]
 

@@ -32,12 +32,13 @@ def record(decisions, codes, margins=None):
     table["time"] = time
     amplitudes = [0] + [bench.DETECT, bench.QUIET] * len(decisions)
     for enable, level, amplitude, margin in zip(times, levels, amplitudes, margins):
-        valid = enable + 88e-9
-        hold = enable + 68e-9
+        valid = enable + 137e-9
+        hold = enable + 117e-9
         table["en"] += pulse(time, enable, enable + bench.ENABLE)
-        table["valid"] += pulse(time, valid, enable + bench.ENABLE + 5e-9)
-        table["det"] += pulse(time, valid, enable + bench.ENABLE + 5e-9, HIGH * level)
-        table["track"] += pulse(time, enable + 8e-9, hold)
+        table["valid"] += pulse(time, valid, enable + bench.ENABLE + 7e-9)
+        table["det"] += pulse(time, valid, enable + bench.ENABLE + 7e-9, HIGH * level)
+        table["track"] += pulse(time, enable + 7e-9, hold)
+        table["zero"] += pulse(time, enable + 7e-9, enable + 57e-9)
         if amplitude:
             table["amp"][(time > enable - bench.LEAD) & (time < enable + bench.TAIL)] = amplitude
         table["margin"][(time > hold) & (time < enable + bench.ENABLE)] = margin
