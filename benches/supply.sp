@@ -5,8 +5,8 @@ Wacten supply current, one wake at 100 mVppd then 2 us of power-down
 
 * one wake after the park time, the clock stopping after VALID is cleared
 .param first=2765.5n
-VCLK clk_src 0 PULSE(0 {vddd} 2.05n 1n 1n 4n 10n 293)
-VEN en_src 0 PWL(0 0 {first} 0 {first+0.1n} {vddd} {first+130n} {vddd} {first+130.1n} 0)
+VCLK clk_src 0 PULSE(0 {vddd} 2.05n 1n 1n 4n 10n 296)
+VEN en_src 0 PWL(0 0 {first} 0 {first+0.1n} {vddd} {first+170n} {vddd} {first+170.1n} 0)
 VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 0.1 {first+150n} 0.1 {first+151n} 0)
 
 .control
