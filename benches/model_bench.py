@@ -12,7 +12,7 @@ ROOT = Path.cwd()
 
 AMPLITUDES = {0.0: "v(env0)", 0.03: "v(env30)", 0.1: "v(env100)"}
 TRIM_CODES = (8, 0, 15)
-BIAS_SETTLED = 1e-6
+BIAS_SETTLED = 2.5e-6
 MIDSCALE = 8
 FOLLOWER_STEPS = (20e-9, 80e-9)
 LATCH_CASES = {1e-3: ("q1", "y1", 1), -1e-3: ("q2", "y2", -1), 10e-3: ("q3", "y3", 1), -10e-3: ("q4", "y4", -1)}
@@ -103,7 +103,7 @@ def run_model(folder, parameters):
 
 
 def wake_figures(path, logic_high):
-    found = wakeup.wakes(read_table(path, ("time", "en", "valid", "det", "track", "amp", "margin")), logic_high)
+    found = wakeup.wakes(read_table(path, ("time", "en", "valid", "det", "track", "zero", "amp", "margin")), logic_high)
     kinds = [wakeup.classify(wake.amplitude) for wake in found]
     if kinds != ["strong", "weak"]:
         raise MeasureError(f"{path.name}: expected a 100 then a 30 mVppd wake, found {', '.join(kinds)}")

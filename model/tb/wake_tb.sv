@@ -7,12 +7,12 @@ module wake_tb;
     // same schedule as the transistor wake deck
     localparam real RELEASE_NS = 175.5;
     localparam real WAKE1_NS   = 2768.0;
-    localparam real WAKE2_NS   = WAKE1_NS + 430.0;
-    localparam real ENABLE_NS  = 130.0;
+    localparam real ENABLE_NS  = 170.0;
+    localparam real WAKE2_NS   = WAKE1_NS + ENABLE_NS + 300.0;
     localparam real LEAD_NS    = 30.0;
-    localparam real TAIL_NS    = 80.0;
+    localparam real TAIL_NS    = 130.0;
     localparam real RECORD_NS  = 2600.0;
-    localparam real END_NS     = 3400.0;
+    localparam real END_NS     = 3460.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -52,11 +52,11 @@ module wake_tb;
     // record in the layout of an ngspice wrdata file, amplitude in volts
     initial begin
         table_file = $fopen("model_wake.txt", "w");
-        $fdisplay(table_file, "time en valid det track amp margin env thr env_held thr_held");
+        $fdisplay(table_file, "time en valid det track zero amp margin env thr env_held thr_held");
         #(RECORD_NS);
         while ($realtime < END_NS) begin
-            $fdisplay(table_file, "%.6e %0d %0d %0d %0d %.6e %.6e %.6e %.6e %.6e %.6e",
-                      $realtime * 1e-9, en, valid, det, track, amplitude_mvppd * 1e-3,
+            $fdisplay(table_file, "%.6e %0d %0d %0d %0d %0d %.6e %.6e %.6e %.6e %.6e %.6e",
+                      $realtime * 1e-9, en, valid, det, track, zero, amplitude_mvppd * 1e-3,
                       dut.env_held - dut.thr_held, dut.env, dut.thr, dut.env_held, dut.thr_held);
             #0.1;
         end
