@@ -1,31 +1,43 @@
 threshold ladder over all trim codes against the 100 mVppd step
 
 * The deck starts from zero with the supplies ramping in 100 ns and every block
-* on, because ngspice finds no operating point at slow. Everything below is
-* shifted by the microsecond that the bias lines need to settle after the ramp.
-.param tstart=1u
+* on, because ngspice finds no operating point at slow. The blocks are parked and
+* zeroed to 2.5 us so that the bias lines and VG settle, and every time below is
+* counted from there.
+.param tstart=2.5u period=300n
 vdda vdda 0 pwl(0 0 100n {vdd})
 vddd vddd 0 pwl(0 0 100n {vddd})
 vss vss 0 0
 iref vdda ibias 10u
 
-* wakes every 200 ns from t0 + 200 ns, 80 ns long, vg driver held 10 ns longer
-vpon pon_s 0 pulse({vddd} 0 {tstart+80n} 0.2n 0.2n 120n 200n)
-vvgen vgen_s 0 pulse({vddd} 0 {tstart+90n} 0.2n 0.2n 110n 200n)
+* The park ends like a wake started at t0. Wakes follow every 300 ns from t0 + 300 ns, 130 ns
+* long with the clamp released at 40 ns and the short at 50 ns, the vg driver held 10 ns longer.
+vpark park_s 0 pwl(0 {vddd} {tstart} {vddd} {tstart+0.2n} 0)
+vpon pon_s 0 pulse({vddd} 0 {tstart+130n} 0.2n 0.2n {period-130.4n} {period})
+vvgen vgen_s 0 pulse({vddd} 0 {tstart+140n} 0.2n 0.2n {period-140.4n} {period})
+vclamp clamp_s 0 pulse({vddd} 0 {tstart+40n} 0.2n 0.2n {period-40.4n} {period})
+vzero zero_s 0 pulse({vddd} 0 {tstart+50n} 0.2n 0.2n {period-50.4n} {period})
+xbpark park_b park_s vddd vss sg13g2_buf_1
 xbpon pon_b pon_s vddd vss sg13g2_buf_1
 xbvgen vgen_b vgen_s vddd vss sg13g2_buf_1
+xbclamp clamp_b clamp_s vddd vss sg13g2_buf_1
+xbzero zero_b zero_s vddd vss sg13g2_buf_1
+xlpark vdda vddd vss park_b park parkb wk_lsup
 xlpon vdda vddd vss pon_b pon ponb wk_lsup
 xlvgen vdda vddd vss vgen_b vgen vgenb wk_lsup
+xlclamp vdda vddd vss clamp_b clamp clampb wk_lsup
+xlzero vdda vddd vss zero_b zero zerob wk_lsup
 vtrack track_s 0 {vdd}
 vtrackb trackb_s 0 0
 rtrack track_s track 200
 rtrackb trackb_s trackb 200
 
-* trim 1000 for the first wake, then codes 0 to 15, set in each sleep
-vt3 t3_s 0 pwl(0 {vddd} {tstart+300n} {vddd} {tstart+300.2n} 0 {tstart+1900n} 0 {tstart+1900.2n} {vddd})
-vt2 t2_s 0 pulse(0 {vddd} {tstart+1100n} 0.2n 0.2n 800n 1600n)
-vt1 t1_s 0 pulse(0 {vddd} {tstart+700n} 0.2n 0.2n 400n 800n)
-vt0 t0_s 0 pulse(0 {vddd} {tstart+500n} 0.2n 0.2n 200n 400n)
+* trim 1000 for the first wake, then codes 0 to 15, set 100 ns before each wake
+vt3 t3_s 0 pwl(0 {vddd} {tstart+2*period-100n} {vddd} {tstart+2*period-99.8n} 0
++ {tstart+10*period-100n} 0 {tstart+10*period-99.8n} {vddd})
+vt2 t2_s 0 pulse(0 {vddd} {tstart+6*period-100n} 0.2n 0.2n {4*period-0.2n} {8*period})
+vt1 t1_s 0 pulse(0 {vddd} {tstart+4*period-100n} 0.2n 0.2n {2*period-0.2n} {4*period})
+vt0 t0_s 0 pulse(0 {vddd} {tstart+3*period-100n} 0.2n 0.2n {period-0.2n} {2*period})
 xbt3 t3_b t3_s vddd vss sg13g2_buf_1
 xbt2 t2_b t2_s vddd vss sg13g2_buf_1
 xbt1 t1_b t1_s vddd vss sg13g2_buf_1
@@ -35,71 +47,107 @@ xlt2 vdda vddd vss t2_b trim2 trim2b wk_lsup
 xlt1 vdda vddd vss t1_b trim1 trim1b wk_lsup
 xlt0 vdda vddd vss t0_b trim0 trim0b wk_lsup
 
-xbias vdda vss ibias vbn vbp vcn vcp vcasc vg pon ponb vgen vgenb wk_bias
+xbias vdda vss ibias vbn vbp vcn vcp vcasc pon ponb vgen vgenb wk_bias
+xvg vdda vss vbn vg park parkb wk_vg
 
-* 100 mVppd burst through 50 ohm a side, first wake only
+* 100 mVppd burst through 50 ohm a side, first wake only, from 30 ns before it to its end
 vcm cm 0 0.975
 vcmn cmn 0 1.025
-vsp1 sp1 cm pulse(0 0.05 {tstart+100n} 375p 375p 2.125n 5n)
-vsp2 sp sp1 pulse(0 -0.05 {tstart+280n} 375p 375p 2.125n 5n)
-vsn1 sn1 cmn pulse(0 -0.05 {tstart+100n} 375p 375p 2.125n 5n)
-vsn2 sn sn1 pulse(0 0.05 {tstart+280n} 375p 375p 2.125n 5n)
+vsp1 sp1 cm pulse(0 0.05 {tstart+period-30n} 375p 375p 2.125n 5n)
+vsp2 sp sp1 pulse(0 -0.05 {tstart+period+130n} 375p 375p 2.125n 5n)
+vsn1 sn1 cmn pulse(0 -0.05 {tstart+period-30n} 375p 375p 2.125n 5n)
+vsn2 sn sn1 pulse(0 0.05 {tstart+period+130n} 375p 375p 2.125n 5n)
 rsp sp rxp 50
 rsn sn rxn 50
 vq q 0 1
 rqp q rxpq 50
 rqn q rxnq 50
 
-* main with the burst
-xin rxp rxn gp gn vg vg vss wk_input
+* main with the burst and main with no input, vg on the gate resistors
+xin rxp rxn gp gn vg vg zero zerob vdda vss wk_input
 xrect vdda vss gp gn env vcasc vbn pon ponb wk_rect
-xota vdda vss env fol fol vbn vbp vcn vcp pon ponb wk_ota
-xhold vdda vss fol held track trackb wk_hold
-
-* main with no input
-xinq rxpq rxnq gpq gnq vg vg vss wk_input
+xinq rxpq rxnq gpq gnq vg vg zero zerob vdda vss wk_input
 xrectq vdda vss gpq gnq envq vcasc vbn pon ponb wk_rect
-xotaq vdda vss envq folq folq vbn vbp vcn vcp pon ponb wk_ota
-xholdq vdda vss folq heldq track trackb wk_hold
 
-* replica on the ladder
+* replica, plates on ground and gate resistors on the ladder taps
 xladder vdda vss vg tp tn vbp vbn pon ponb trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b wk_ladder
 vtp tp tpr 0
 vtn tn tnr 0
-* Plates on the taps too, so that the replica gates follow the taps within the track window.
-xinr tpr tnr gpr gnr tpr tnr vss wk_input
+xinr vss vss gpr gnr tpr tnr zero zerob vdda vss wk_input
 xrectr vdda vss gpr gnr thr vcasc vbn pon ponb wk_rect
-xotar vdda vss thr folr folr vbn vbp vcn vcp pon ponb wk_ota
+
+* storage and followers, the quiet copy's store with its other side on ground
+xstore vdda vss env thr envz thrz clamp clampb pon ponb wk_store
+xstoreq vdda vss envq vss envqz spare clamp clampb pon ponb wk_store
+xota vdda vss envz fol fol vbn vbp vcn vcp pon ponb wk_ota
+xhold vdda vss fol held track trackb wk_hold
+xotaq vdda vss envqz folq folq vbn vbp vcn vcp pon ponb wk_ota
+xholdq vdda vss folq heldq track trackb wk_hold
+xotar vdda vss thrz folr folr vbn vbp vcn vcp pon ponb wk_ota
 xholdr vdda vss folr heldr track trackb wk_hold
 
 .save v(vbn) v(vg) v(env) v(envq) v(thr) i(vtp) i(vtn) v(gpq) v(gnq) v(gpr) v(gnr)
-.tran 50p 4500n 0 0.25n uic
+.tran 50p 7750n 0 0.25n uic
 
 .control
 run
-meas tran env_b find v(env) at=1260n
-meas tran env_q find v(envq) at=1260n
-meas tran thr_m find v(thr) at=1260n
-meas tran gpq_m find v(gpq) at=1260n
-meas tran gnq_m find v(gnq) at=1260n
-meas tran gpr_m find v(gpr) at=1260n
-meas tran gnr_m find v(gnr) at=1260n
-let gate_cm_diff_mv = 500*(gpr_m + gnr_m - gpq_m - gnq_m)
-let step = env_b - env_q
-let thr_mid_pct = 100*(thr_m - env_q)/step
-let span_low_pct = 0
-let span_high_pct = 0
-let monotonic = 1
-let last = -1000
-let swmax = 0
+
+* ENV's change with the burst from the end of the zero phase to the hold, at trim 1000
+let first = 2.5e-6 + 300e-9
+let release = first + 50e-9
+let hold = first + 110e-9
+let env_release = 1e3
+let env_hold = -1e3
+let envq_release = 1e3
+let envq_hold = -1e3
+let thr_release = 1e3
+let thr_hold = -1e3
+meas tran env_release find v(env) at=$&release
+meas tran env_hold find v(env) at=$&hold
+meas tran envq_release find v(envq) at=$&release
+meas tran envq_hold find v(envq) at=$&hold
+meas tran thr_release find v(thr) at=$&release
+meas tran thr_hold find v(thr) at=$&hold
+let step = env_hold - env_release
+let thr_mid_pct = -1e3
+if step > 0
+  let thr_mid_pct = 100*(thr_hold - thr_release)/step
+end
+
+* main minus replica gate common mode, its change over the same interval
+let cm = (v(gpr) + v(gnr) - v(gpq) - v(gnq))/2
+let cm_release = 1e3
+let cm_hold = -1e3
+meas tran cm_release find cm at=$&release
+meas tran cm_hold find cm at=$&hold
+let gate_cm_diff_mv = abs(cm_hold - cm_release)*1e3
+
+* THR's change at every code
+let span_low_pct = 1e3
+let span_high_pct = -1e3
+let monotonic = 0
+let rising = 1
+let last = -1e3
+let swmax = 1e3
+let switch_max = 0
 let k = 0
 while k < 16
-  let tc6 = 1460e-9 + 200e-9*k
-  meas tran thr_k find v(thr) at=$&tc6
-  meas tran envq_k find v(envq) at=$&tc6
-  meas tran itp_k find i(vtp) at=$&tc6
-  meas tran itn_k find i(vtn) at=$&tc6
-  let share = 100*(thr_k - envq_k)/step
+  let wake = first + 300e-9*(k + 1)
+  let from = wake + 50e-9
+  let to = wake + 110e-9
+  let thr_from = 1e3
+  let thr_to = -1e3
+  let itp_k = 1
+  let itn_k = 1
+  meas tran thr_from find v(thr) at=$&from
+  meas tran thr_to find v(thr) at=$&to
+  meas tran itp_k find i(vtp) at=$&to
+  meas tran itn_k find i(vtn) at=$&to
+  let share = -1e3
+  if step > 0
+    let share = 100*(thr_to - thr_from)/step
+  end
+  echo "code $&k: THR moves $&thr_from V to $&thr_to V, $&share % of the step"
   if k = 0
     let span_low_pct = share
   end
@@ -107,21 +155,27 @@ while k < 16
     let span_high_pct = share
   end
   if share <= last
-    let monotonic = 0
+    let rising = 0
   end
   let last = share
   let i1 = abs(itp_k)*1e9
   let i2 = abs(itn_k)*1e9
-  if i1 > swmax
-    let swmax = i1
+  if i1 > switch_max
+    let switch_max = i1
   end
-  if i2 > swmax
-    let swmax = i2
+  if i2 > switch_max
+    let switch_max = i2
   end
   let k = k + 1
 end
+if step > 0
+  let monotonic = rising
+end
+let swmax = switch_max
 let step_mv = step*1000
+let quiet_move_mv = (envq_hold - envq_release)*1000
 echo "ladder_step_mv = $&step_mv"
+echo "quiet_move_mv = $&quiet_move_mv"
 echo "thr_mid_pct = $&thr_mid_pct"
 echo "gate_cm_diff_mv = $&gate_cm_diff_mv"
 echo "span_low_pct = $&span_low_pct"
