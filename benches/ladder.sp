@@ -143,16 +143,28 @@ while k < 16
   meas tran thr_to find v(thr) at=$&to
   meas tran itp_k find i(vtp) at=$&to
   meas tran itn_k find i(vtn) at=$&to
-  let share = -1e3
+  let found = 0
+  let share = 0
   if step > 0
-    let share = 100*(thr_to - thr_from)/step
+    if abs(thr_from) < 100
+      if abs(thr_to) < 100
+        let found = 1
+        let share = 100*(thr_to - thr_from)/step
+      end
+    end
   end
   echo "code $&k: THR moves $&thr_from V to $&thr_to V, $&share % of the step"
-  if k = 0
-    let span_low_pct = share
-  end
-  if k = 15
-    let span_high_pct = share
+
+  * a code that was not measured keeps the span rows at their failing values
+  if found < 0.5
+    let rising = 0
+  else
+    if k = 0
+      let span_low_pct = share
+    end
+    if k = 15
+      let span_high_pct = share
+    end
   end
   if share <= last
     let rising = 0
