@@ -4,9 +4,10 @@ Wacten whole chain, first wake from discharged hold nodes, short and long sleeps
 .include benches/fixture.inc
 
 * wakes: enable rises 3 ns after a clock edge and stays high 170 ns, then sleeps of 300 ns or 20 us
-* supplies rise from zero (benches/ramp.inc), so the first wake starts from discharged hold nodes,
-* and it is asked for inside the park and starts on the park's last cycle
-.param w1=2768n
+* supplies rise from zero (benches/ramp.inc), so the first wake starts from discharged hold nodes;
+* EN first rises one cycle after the park ends, so PON is low for about 20 ns before it (the
+* power_up bench covers a wake asked for inside the park)
+.param w1=1168n
 .param ew=170n
 .param w2={w1+ew+300n}
 .param w3={w2+ew+300n}
@@ -34,7 +35,7 @@ VAMP amp 0 PWL(0 0
 
 * 100 MHz clock with 1 ns edges in windows of whole cycles, from reset through the park, then from
 * 15.5 ns before each wake to the edge that clears VALID, so that the sleeps carry no clock edges
-VCLK1 clk_1 0 PULSE(0 {vddd} 4.5n 1n 1n 4n 10n 293)
+VCLK1 clk_1 0 PULSE(0 {vddd} 4.5n 1n 1n 4n 10n 133)
 VCLK2 clk_2 clk_1 PULSE(0 {vddd} {w2-13.5n} 1n 1n 4n 10n 22)
 VCLK3 clk_3 clk_2 PULSE(0 {vddd} {w3-13.5n} 1n 1n 4n 10n 22)
 VCLK4 clk_4 clk_3 PULSE(0 {vddd} {w4-13.5n} 1n 1n 4n 10n 22)
@@ -43,7 +44,7 @@ VCLK6 clk_src clk_5 PULSE(0 {vddd} {w6-13.5n} 1n 1n 4n 10n 22)
 
 .control
 save v(en) v(valid) v(det) v(track) v(zero) v(amp) v(xdut.vg) v(xdut.gp_main) v(xdut.gn_main) v(xdut.gp_rep) v(xdut.gn_rep) v(xdut.env) v(xdut.thr) v(xdut.env_z) v(xdut.thr_z) v(xdut.env_held) v(xdut.thr_held)
-tran 0.1n 44718n 0 20n uic
+tran 0.1n 43118n 0 100n uic
 let en = v(en)
 let valid = v(valid)
 let det = v(det)

@@ -1,5 +1,8 @@
 .include benches/ramp.inc
 
+* KLU factors and solves the whole top in about half the time of the default solver
+.options klu
+
 * ip with its sequencer
 XDUT vdda vddd 0 rxp rxn ibias pon track strobe vgen zero clamp park trim3 trim2 trim1 trim0 dout wacten
 XSEQ vddd 0 clk rst_n en dout pon track strobe vgen zero clamp park det valid wk_sequencer

@@ -50,13 +50,13 @@ xlt0 vdda vddd vss t0_b trim0 trim0b wk_lsup
 xbias vdda vss ibias vbn vbp vcn vcp vcasc pon ponb vgen vgenb wk_bias
 xvg vdda vss vbn vg park parkb wk_vg
 
-* 100 mVppd burst through 50 ohm a side, first wake only, from 30 ns before it to its end
+* 100 mVppd burst through 50 ohm a side in every wake from 30 ns before the first
+* VG drifts by several millivolts over the sweep and the step with it, so each code is judged
+* against the step of its own wake.
 vcm cm 0 0.975
 vcmn cmn 0 1.025
-vsp1 sp1 cm pulse(0 0.05 {tstart+period-30n} 375p 375p 2.125n 5n)
-vsp2 sp sp1 pulse(0 -0.05 {tstart+period+130n} 375p 375p 2.125n 5n)
-vsn1 sn1 cmn pulse(0 -0.05 {tstart+period-30n} 375p 375p 2.125n 5n)
-vsn2 sn sn1 pulse(0 0.05 {tstart+period+130n} 375p 375p 2.125n 5n)
+vsp sp cm pulse(0 0.05 {tstart+period-30n} 375p 375p 2.125n 5n)
+vsn sn cmn pulse(0 -0.05 {tstart+period-30n} 375p 375p 2.125n 5n)
 rsp sp rxp 50
 rsn sn rxn 50
 vq q 0 1
@@ -73,7 +73,7 @@ xrectq vdda vss gpq gnq envq vcasc vbn pon ponb wk_rect
 xladder vdda vss vg tp tn vbp vbn pon ponb trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b wk_ladder
 vtp tp tpr 0
 vtn tn tnr 0
-xinr vss vss gpr gnr tpr tnr zero zerob vdda vss wk_input
+xinr vss vss gpr gnr tpr tnr zero zerob vdda vss wk_input rb_l=0.55u
 xrectr vdda vss gpr gnr thr vcasc vbn pon ponb wk_rect
 
 * storage and followers, the quiet copy's store with its other side on ground
@@ -108,10 +108,13 @@ meas tran envq_release find v(envq) at=$&release
 meas tran envq_hold find v(envq) at=$&hold
 meas tran thr_release find v(thr) at=$&release
 meas tran thr_hold find v(thr) at=$&hold
-let step = env_hold - env_release
+* Both sides drift alike over the interval, and the latch sees THR's change against ENV's, so the
+* share is taken after the quiet main copy's own change in the same wake.
+let quiet = envq_hold - envq_release
+let step = env_hold - env_release - quiet
 let thr_mid_pct = -1e3
 if step > 0
-  let thr_mid_pct = 100*(thr_hold - thr_release)/step
+  let thr_mid_pct = 100*(thr_hold - thr_release - quiet)/step
 end
 
 * main minus replica gate common mode, its change over the same interval
@@ -137,23 +140,34 @@ while k < 16
   let to = wake + 110e-9
   let thr_from = 1e3
   let thr_to = -1e3
+  let q_from = -1e3
+  let q_to = 1e3
+  let e_from = 1e3
+  let e_to = -1e3
   let itp_k = 1
   let itn_k = 1
   meas tran thr_from find v(thr) at=$&from
   meas tran thr_to find v(thr) at=$&to
+  meas tran q_from find v(envq) at=$&from
+  meas tran q_to find v(envq) at=$&to
+  meas tran e_from find v(env) at=$&from
+  meas tran e_to find v(env) at=$&to
   meas tran itp_k find i(vtp) at=$&to
   meas tran itn_k find i(vtn) at=$&to
   let found = 0
   let share = 0
-  if step > 0
+  let own_step = e_to - e_from - q_to + q_from
+  if own_step > 0
     if abs(thr_from) < 100
       if abs(thr_to) < 100
-        let found = 1
-        let share = 100*(thr_to - thr_from)/step
+        if abs(q_to - q_from) < 100
+          let found = 1
+          let share = 100*(thr_to - thr_from - q_to + q_from)/own_step
+        end
       end
     end
   end
-  echo "code $&k: THR moves $&thr_from V to $&thr_to V, $&share % of the step"
+  echo "code $&k: THR moves $&thr_from V to $&thr_to V, $&share % of its wake's step, both after the quiet copy's drift"
 
   * a code that was not measured keeps the span rows at their failing values
   if found < 0.5
@@ -185,7 +199,7 @@ if step > 0
 end
 let swmax = switch_max
 let step_mv = step*1000
-let quiet_move_mv = (envq_hold - envq_release)*1000
+let quiet_move_mv = quiet*1000
 echo "ladder_step_mv = $&step_mv"
 echo "quiet_move_mv = $&quiet_move_mv"
 echo "thr_mid_pct = $&thr_mid_pct"

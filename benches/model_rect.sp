@@ -75,7 +75,7 @@ xrect100 vdda vss gp100 gn100 env100 vcasc vbn pon ponb wk_rect
 
 * replica, plates on ground and gate resistors on the ladder taps, as in the top level
 xladder vdda vss vg tp tn vbp vbn pon ponb trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b wk_ladder
-xinr vss vss gpr gnr tp tn zero zerob vdda vss wk_input
+xinr vss vss gpr gnr tp tn zero zerob vdda vss wk_input rb_l=0.55u
 xrectr vdda vss gpr gnr thr vcasc vbn pon ponb wk_rect
 
 * storage, each rectifier loaded by its follower and hold

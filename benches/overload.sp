@@ -5,17 +5,17 @@ Wacten VG after an overload, a wake at 1 Vppd, a 300 ns sleep, then a wake at 30
 
 * The first wake starts on the park's last cycle, as in the power-up testbench, so EN stays
 * high 200 ns to cover the wait for the park's end. The 1 Vppd burst outlasts the first wake.
-.param first=2705.5n second=3205.5n
+.param first=1105.5n second=1605.5n
 VEN en_src 0 PWL(0 0
 + {first} 0 {first+0.1n} {vddd} {first+200n} {vddd} {first+200.1n} 0
 + {second} 0 {second+0.1n} {vddd} {second+170n} {vddd} {second+170.1n} 0)
 VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 1 {first+220n} 1 {first+221n} 0
 + {second-30n} 0 {second-29n} 0.03 {second+150n} 0.03 {second+151n} 0)
-VCLK clk_src 0 PULSE(0 {vddd} 2.05n 1n 1n 4n 10n 340)
+VCLK clk_src 0 PULSE(0 {vddd} 2.05n 1n 1n 4n 10n 180)
 
 .control
 save v(det) v(valid) v(track) v(zero) v(vddd) v(xdut.vg) v(xdut.env_held) v(xdut.thr_held)
-tran 0.1n 3400n 0 20n uic
+tran 0.1n 1800n 0 20n uic
 let half = 0.5*v(vddd)[length(v(vddd))-1]
 
 * decision of the 1 vppd wake
@@ -30,8 +30,8 @@ echo "det_1000 = $&det_1000"
 * vg in the sleep against the end of the park
 let vg_park = 0
 let vg_sleep = 1
-meas tran vg_park avg v(xdut.vg) from=2660n to=2670n
-meas tran vg_sleep avg v(xdut.vg) from=3180n to=3200n
+meas tran vg_park avg v(xdut.vg) from=1060n to=1070n
+meas tran vg_sleep avg v(xdut.vg) from=1580n to=1600n
 let vg_sleep_mv = (vg_sleep - vg_park)*1e3
 echo "vg_sleep_mv = $&vg_sleep_mv"
 

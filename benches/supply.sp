@@ -4,14 +4,14 @@ Wacten supply current, one wake at 100 mVppd then 2 us of power-down
 .include benches/fixture.inc
 
 * one wake after the park time, the clock stopping after VALID is cleared
-.param first=2765.5n
-VCLK clk_src 0 PULSE(0 {vddd} 2.05n 1n 1n 4n 10n 296)
+.param first=1165.5n
+VCLK clk_src 0 PULSE(0 {vddd} 2.05n 1n 1n 4n 10n 136)
 VEN en_src 0 PWL(0 0 {first} 0 {first+0.1n} {vddd} {first+170n} {vddd} {first+170.1n} 0)
 VAMP amp 0 PWL(0 0 {first-30n} 0 {first-29n} 0.1 {first+150n} 0.1 {first+151n} 0)
 
 .control
 save v(en) v(valid) v(vddd) i(vdda)
-tran 0.1n 5000n 0 20n uic
+tran 0.1n 3400n 0 20n uic
 let half = v(vddd)[length(v(vddd))-1]/2
 let t_enable = 1
 let t_valid = 1

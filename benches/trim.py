@@ -25,7 +25,7 @@ COLUMNS = ("time", "en", "valid", "det", "track", "zero", "amp", "margin", "trim
 # wake timing in seconds. The first wake is asked for inside the park and starts on its last cycle.
 # It carries no burst and only settles the chain, because the first wake after the park held 15 mV
 # more than the next one at 60 mVppd (code 1000, typical), and every code is judged after a sleep.
-FIRST = 2768e-9
+FIRST = 1168e-9
 SLEEP = 470e-9
 PAIR = 2 * SLEEP
 READ = 155e-9
@@ -48,7 +48,7 @@ VAMP amp 0 PWL(0 0
 {burst})
 
 * clock through reset and the park, then around each later wake only
-VCLK0 clk_0 0 PULSE(0 {{vddd}} 4.5n 1n 1n 4n 10n 293)
+VCLK0 clk_0 0 PULSE(0 {{vddd}} 4.5n 1n 1n 4n 10n 133)
 {clocks}
 
 .control

@@ -6,7 +6,8 @@ reviewed a second time later by reading the plan and the requirements. Each find
 fails on the first plan, worked by hand calculation. No limit was eased. Findings R1 to R9 come from the
 first review and R10 to R12 from the second. R13 to R21 come from a third review of the chain as first
 built, made by reading its netlists, benches and notes, with two of its figures checked on the rect
-bench.
+bench. R22 to R26 come from a fourth review of the drawn core over corners and mismatch, after a whole
+sign-off run in a clean clone, and led to the zero phase.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +218,53 @@ Third review
        fault and the trim search were added, over the 45 minutes asked for, and stands in
        signoff/pending.
      - the chain's run time and the whole CI run's, recorded in the README
+   * - R22
+     - ENV moves about 80 mV for each millivolt of gate common mode, so the 100 mVppd step is worth only
+       2.0 to 2.7 mV at the pair gates and the room between the 30 mVppd level and a 40% threshold 0.6 to
+       0.8 mV. The pairs' 32 units give 0.16 mV sigma of main against replica, 18.5 mV of ENV. At fast
+       the 30 mVppd wake held -9 mV mean with 20 mV sigma, and samples 5, 6 and 8 asserted.
+     - critical
+     - Every wake zeroes the chain first. Both gate pairs are shorted and the follower inputs are
+       clamped to a mid level through 0.5 pF storage capacitors (wk_store). The clamps open at c4, the
+       shorts at c5, and the hold is at c11, so the latch compares the change of ENV with the change of
+       THR and nothing static between main and replica reaches it. Held ENV minus THR at 30 mVppd now
+       has a sigma of 5.0, 7.6 and 5.8 mV over 10 samples at typical, slow and fast (chain runs on the
+       schematic store, before the whole sign-off run).
+     - chain: detect_30_mismatch and detect_100_mismatch at every corner; offset: offset_sigma
+   * - R23
+     - VG is handed from the park to a 41 uA driver at VGEN and is still 1.5 to 13 mV off and moving
+       0.2 mV/ns at c6. The replica's plates sit on the taps, so its gates follow VG at once while the
+       main gates follow through 810 ohm and 18.6 pF, and a zero phase cannot cancel the difference.
+     - critical
+     - VG now comes from one always-on PMOS element at the pairs' current density (0.3 uA from VBN,
+       wk_vg) on 20 pF to VDDA, and a 50 uA copy at the same density helps it only through the park.
+       The VG driver and reference left wk_bias. The replica's plates are on VSS, its R_b is on the
+       taps, and a shorter R_b with a wider tap tree gives both pairs one common-mode time constant
+       (within 0.4% at trim 1000, 0.79 to 1.09 of the main's from 0000 to 1111). A fifth push device
+       balances the ladder's push against its pull to 0.1 uA at typical (-0.7 uA at slow, +0.4 uA at
+       fast), because VG is the string's only return.
+     - chain: vg_move_mv and gate_cm_move_mv from the end of the zero phase to the hold; bias:
+       gate_common_mode; overload: overload_vg
+   * - R24
+     - ENV idles at 0.57 to 1.28 V at slow and 1.63 to 2.73 V at fast over the samples and reaches
+       2.89 V at 100 mVppd, outside the followers' 1.4 to 2.2 V.
+     - serious
+     - The followers take the mid level (0.55 of VDDA, held on 2 pF through the sleeps) plus the change
+       of ENV, never its idle level. env_idle_level and env_max_level judge the follower inputs, and
+       rectifier_floor and rectifier_ceiling judge ENV against the rectifier's own devices.
+     - rect: env_idle_level, env_max_level, rectifier_floor, rectifier_ceiling over 10 samples
+   * - R25
+     - With the burst present in the zero phase, a 1 Vppd input keeps ENV at its ceiling in both phases
+       unless the short leaves under about 0.15 to 0.2 of the differential, and DET then stays low.
+     - serious
+     - Four 60 um PMOS shorts (about 30 ohm) across each gate pair leave under a fifth of a 1 Vppd burst
+       on the gates. The largest input the IP takes is 1 Vppd.
+     - overload: overload_detect_1000, and overload_detect_30 for the 30 mVppd wake after it
+   * - R26
+     - The short's channel charge lands on both gates at release, and during the zero phase the pins
+       see about 40 - j100 ohm.
+     - serious
+     - The identical short sits across the replica's gates, with half-size dummies on each gate of both
+       pairs, so the release kick is common to both pairs and decays with one time constant. The
+       release is 60 ns (four time constants) before the hold.
+     - chain: held margins at every corner; offset: offset_sigma

@@ -5,7 +5,7 @@ module wk_seq #(
     parameter int ZERO_CYCLES   = 5,
     parameter int TRACK_CYCLES  = 11,
     parameter int DECIDE_CYCLES = 13,
-    parameter int PARK_CYCLES   = 256
+    parameter int PARK_CYCLES   = 96
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -7,8 +7,9 @@ SHEET = 260.0
 CONTACT = 35.0
 WIDTH = 20.0
 
-# codes 0 to 15 cover 15% to 62% of the step, and a tap sits at the square root of its share
-shares = [0.15 + code * 0.03125 for code in range(16)]
+# codes 0 to 15 cover 9% to 67% of the step with midscale at 40%, wide enough that the rppd spread
+# still leaves 1111 above 60% at fast, and a tap sits at the square root of its share
+shares = [0.09 + code * 0.03875 for code in range(16)]
 resistance = [20e-3 * math.sqrt(share) / CURRENT for share in shares]
 segments = [resistance[0]] + [resistance[k] - resistance[k - 1] for k in range(1, 16)]
 
@@ -36,7 +37,7 @@ lines += [f"XN{unit} L15 VBN SN VSS sg13_hv_nmos w=4u l=2u" for unit in range(1,
 lines += [
     "",
     "* Each tap sits at the square root of its share of the step above or below VG,",
-    "* from 15% at code 0 in steps of 3.125%.",
+    "* from 9% at code 0 in steps of 3.875%.",
 ]
 for side, name in (("U", "upper"), ("L", "lower")):
     lines.append(f"* {name} string")

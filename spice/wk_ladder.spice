@@ -18,42 +18,42 @@ XN3 L15 VBN SN VSS sg13_hv_nmos w=4u l=2u
 XN4 L15 VBN SN VSS sg13_hv_nmos w=4u l=2u
 
 * Each tap sits at the square root of its share of the step above or below VG,
-* from 15% at code 0 in steps of 3.125%.
+* from 9% at code 0 in steps of 3.875%.
 * upper string
-XRU0 VG U0 VSS rppd w=20u l=14.63u $ 194 ohm
-XRU1 U0 U1 VSS rppd w=20u l=1.21u $ 19 ohm
-XRU2 U1 U2 VSS rppd w=20u l=1.09u
-XRU3 U2 U3 VSS rppd w=20u l=0.99u
-XRU4 U3 U4 VSS rppd w=20u l=0.91u
-XRU5 U4 U5 VSS rppd w=20u l=0.85u
-XRU6 U5 U6 VSS rppd w=20u l=0.79u
-XRU7 U6 U7 VSS rppd w=20u l=0.74u
-XRU8 U7 U8 VSS rppd w=20u l=0.70u
-XRU9 U8 U9 VSS rppd w=20u l=0.66u
-XRU10 U9 U10 VSS rppd w=20u l=0.63u
-XRU11 U10 U11 VSS rppd w=20u l=0.60u
-XRU12 U11 U12 VSS rppd w=20u l=0.57u
-XRU13 U12 U13 VSS rppd w=20u l=0.55u
-XRU14 U13 U14 VSS rppd w=20u l=0.53u
-XRU15 U14 U15 VSS rppd w=20u l=0.50u
+XRU0 VG U0 VSS rppd w=20u l=11.27u $ 150 ohm
+XRU1 U0 U1 VSS rppd w=20u l=1.99u $ 29 ohm
+XRU2 U1 U2 VSS rppd w=20u l=1.67u
+XRU3 U2 U3 VSS rppd w=20u l=1.46u
+XRU4 U3 U4 VSS rppd w=20u l=1.30u
+XRU5 U4 U5 VSS rppd w=20u l=1.18u
+XRU6 U5 U6 VSS rppd w=20u l=1.09u
+XRU7 U6 U7 VSS rppd w=20u l=1.01u
+XRU8 U7 U8 VSS rppd w=20u l=0.94u
+XRU9 U8 U9 VSS rppd w=20u l=0.88u
+XRU10 U9 U10 VSS rppd w=20u l=0.83u
+XRU11 U10 U11 VSS rppd w=20u l=0.79u
+XRU12 U11 U12 VSS rppd w=20u l=0.75u
+XRU13 U12 U13 VSS rppd w=20u l=0.71u
+XRU14 U13 U14 VSS rppd w=20u l=0.68u
+XRU15 U14 U15 VSS rppd w=20u l=0.65u
 
 * lower string
-XRL0 VG L0 VSS rppd w=20u l=14.63u $ 194 ohm
-XRL1 L0 L1 VSS rppd w=20u l=1.21u $ 19 ohm
-XRL2 L1 L2 VSS rppd w=20u l=1.09u
-XRL3 L2 L3 VSS rppd w=20u l=0.99u
-XRL4 L3 L4 VSS rppd w=20u l=0.91u
-XRL5 L4 L5 VSS rppd w=20u l=0.85u
-XRL6 L5 L6 VSS rppd w=20u l=0.79u
-XRL7 L6 L7 VSS rppd w=20u l=0.74u
-XRL8 L7 L8 VSS rppd w=20u l=0.70u
-XRL9 L8 L9 VSS rppd w=20u l=0.66u
-XRL10 L9 L10 VSS rppd w=20u l=0.63u
-XRL11 L10 L11 VSS rppd w=20u l=0.60u
-XRL12 L11 L12 VSS rppd w=20u l=0.57u
-XRL13 L12 L13 VSS rppd w=20u l=0.55u
-XRL14 L13 L14 VSS rppd w=20u l=0.53u
-XRL15 L14 L15 VSS rppd w=20u l=0.50u
+XRL0 VG L0 VSS rppd w=20u l=11.27u $ 150 ohm
+XRL1 L0 L1 VSS rppd w=20u l=1.99u $ 29 ohm
+XRL2 L1 L2 VSS rppd w=20u l=1.67u
+XRL3 L2 L3 VSS rppd w=20u l=1.46u
+XRL4 L3 L4 VSS rppd w=20u l=1.30u
+XRL5 L4 L5 VSS rppd w=20u l=1.18u
+XRL6 L5 L6 VSS rppd w=20u l=1.09u
+XRL7 L6 L7 VSS rppd w=20u l=1.01u
+XRL8 L7 L8 VSS rppd w=20u l=0.94u
+XRL9 L8 L9 VSS rppd w=20u l=0.88u
+XRL10 L9 L10 VSS rppd w=20u l=0.83u
+XRL11 L10 L11 VSS rppd w=20u l=0.79u
+XRL12 L11 L12 VSS rppd w=20u l=0.75u
+XRL13 L12 L13 VSS rppd w=20u l=0.71u
+XRL14 L13 L14 VSS rppd w=20u l=0.68u
+XRL15 L14 L15 VSS rppd w=20u l=0.65u
 
 * TP tree, wide switches keep the four in series near 250 ohm
 XSP00 U0 TRIM0 PA0 VDDA sg13_hv_pmos w=120u l=0.45u ng=3

@@ -2,7 +2,7 @@
 
 module sweep_tb;
 
-    localparam int  PARK_CYCLES = 256;
+    localparam int  PARK_CYCLES = 96;
     localparam real STEP_MVPPD  = 5.0;
     localparam real TOP_MVPPD   = 200.0;
 

@@ -2,7 +2,7 @@
 
 module seq_bench;
 
-    localparam int  PARK_CYCLES   = 256;
+    localparam int  PARK_CYCLES   = 96;
     localparam int  CLAMP_CYCLES  = 4;
     localparam int  ZERO_CYCLES   = 5;
     localparam int  TRACK_CYCLES  = 11;
