@@ -2,9 +2,9 @@ threshold ladder over all trim codes against the 100 mVppd step
 
 * The deck starts from zero with the supplies ramping in 100 ns and every block
 * on, because ngspice finds no operating point at slow. The blocks are parked and
-* zeroed to 2.5 us so that the bias lines and VG settle, and every time below is
+* zeroed to 1.2 us so that the bias lines and VG settle, and every time below is
 * counted from there.
-.param tstart=2.5u period=300n
+.param tstart=1.2u period=300n
 vdda vdda 0 pwl(0 0 100n {vdd})
 vddd vddd 0 pwl(0 0 100n {vddd})
 vss vss 0 0
@@ -87,13 +87,13 @@ xotar vdda vss thrz folr folr vbn vbp vcn vcp pon ponb wk_ota
 xholdr vdda vss folr heldr track trackb wk_hold
 
 .save v(vbn) v(vg) v(env) v(envq) v(thr) i(vtp) i(vtn) v(gpq) v(gnq) v(gpr) v(gnr)
-.tran 50p 7750n 0 0.25n uic
+.tran 50p 6450n 0 1n uic
 
 .control
 run
 
 * ENV's change with the burst from the end of the zero phase to the hold, at trim 1000
-let first = 2.5e-6 + 300e-9
+let first = 1.2e-6 + 300e-9
 let release = first + 50e-9
 let hold = first + 110e-9
 let env_release = 1e3
