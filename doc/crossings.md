@@ -1,5 +1,7 @@
 # Crossings
 
+The figures in this document were made before the zero phase and do not describe the current design.
+
 The three corners that signoff judges put process, supply, temperature and passives at their matched extremes. The crossings below put them against each other, where a block can run out of headroom or speed that the matched corners do not show. `make crossings` runs each block's shortest bench at every crossing from signoff/crossings/wacten_crossings.toml, which includes the project's configuration and which CI does not run. Each log in build/crossings/ starts every run with the command that made it.
 
 | Crossing | Process | VDDA | VDDD | Temperature | res, cap |

@@ -1,5 +1,7 @@
 # Chain model
 
+The figures in this document were made before the zero phase and do not describe the current design.
+
 The chain model is a real-number SystemVerilog description of the Wacten signal path (model/), run with the sequencer RTL (rtl/wk_seq.sv) under Verilator. Each analog block is a module that follows its equation, and every value that sets a figure is a plusarg fitted from transistor runs of the blocks at the same corner, so the model carries no numbers of its own.
 
 | Module | Behaviour | Parameters |
