@@ -33,19 +33,19 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 
 ## Ports
 
-The IP's own pins are listed in doc/datasheet.md. The analog top (spice/wacten.spice, subcircuit wacten) takes the following from the sequencer, each through its own wk_lsup.
+The IP's own pins are listed in doc/datasheet.md. The analog top (spice/wacten.spice, subcircuit wacten) takes VDDA, VDDD, VSS, RXP, RXN and IBIAS from them, and has the following 1.2 V logic ports. Each input is shifted up by its own wk_lsup, and DOUT is shifted down by wk_lsdn.
 
 | Port | Function |
 |---|---|
-| PON | powers the rectifiers, followers, store divider, ladder and bias lines |
+| PON | powers the bias lines, rectifiers, ladder, mid-level divider and followers |
 | TRACK | followers track onto the hold capacitors while high |
 | STROBE | latch decides on its rising edge |
 | VGEN | kick cancellation plates of wk_bias, one cycle longer than PON |
 | ZERO | gate shorts of both input networks |
 | CLAMP | clamps of the storage capacitors |
 | PARK | park helper of wk_vg |
-| TRIM3 to TRIM0 | ladder code, static |
-| DOUT | latch decision, through wk_lsdn |
+| TRIM3 to TRIM0 | ladder code from the TRIM pins, static |
+| DOUT | latch decision, read by the sequencer at c13 |
 
 ## Wake sequence
 

@@ -1,10 +1,8 @@
 # Wacten datasheet
 
-Wacten is a duty-cycled signal-detect wake-up receiver for the 3.3 V domain of an optical-link transceiver on IHP SG13G2. While the datapath sleeps, a rising EN wakes the IP for about 140 ns. It decides whether the link partner is sending a 200 MHz burst on RXP/RXN, raises VALID with the decision on DET and powers down again. A burst of 100 mVppd asserts DET and one of 30 mVppd must not.
+Wacten is a duty-cycled signal-detect wake-up receiver for the 3.3 V domain of an optical-link transceiver on IHP SG13G2. While the datapath sleeps, a rising EN wakes the IP for about 140 ns. It decides whether the link partner is sending a 200 MHz burst on RXP/RXN, raises VALID with the decision on DET and powers down again. A burst of 100 mVppd must assert DET, and one of 30 mVppd must not.
 
-The input is AC-coupled onto a PMOS squaring pair in weak inversion. Its output ENV rises from an idle level by a step that grows with the square of the amplitude. A replica of the same rectifier, driven by a DC differential from a trimmed rppd ladder, makes the threshold THR at 40% of the 100 mVppd step at midscale trim, so the threshold follows the conversion gain over corners. Two folded-cascode followers copy ENV and THR onto two equal cap_cmim hold capacitors, both hold switches open on one edge, and a StrongARM latch compares the held nodes. A 1.2 V sequencer in sg13g2_stdcell runs the wake through eight level shifters.
-
-![Drawn bias generator](images/wk_bias.png)
+The input is AC-coupled onto a PMOS squaring pair in weak inversion. Its output ENV rises by a step that grows with the square of the amplitude. A replica of the same rectifier, driven by a DC differential from a trimmed rppd ladder, makes the threshold THR at 40% of the 100 mVppd step at midscale trim, so the threshold follows the conversion gain over corners. Both pairs take their gate bias VG from one always-on element at their own current density. Every wake starts with a zero phase, in which both gate pairs are shorted and the follower inputs are clamped to a common mid level through 0.5 pF storage capacitors. The clamps and then the shorts open, and the followers copy the change of ENV and of THR onto two equal cap_cmim hold capacitors, so the decision does not depend on the idle levels of the two rectifiers. Both hold switches open on one edge, and a StrongARM latch compares the held nodes. A 1.2 V sequencer in sg13g2_stdcell runs the wake through seven level shifters, and TRIM reaches the ladder through four more.
 
 ## Pins
 
@@ -35,147 +33,131 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion. Its output 
 | Largest input amplitude | | | 1 | Vppd |
 | Source impedance, each side | | 50 | | ohm |
 
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| IBIAS | | 10 | | uA |
+| CLK frequency | | 100 | | MHz |
+| Input burst frequency | | 200 | | MHz |
+| Largest input amplitude | | | 1 | Vppd |
+| Source impedance, each side | | 50 | | ohm |
+
+An input of 1 Vppd must still assert DET, which the overload bench judges in its row overload_detect_1000. The gate shorts leave under a fifth of such a burst on the gates during the zero phase, so the rectifier stays below its ceiling. Larger inputs are not specified.
+
 ## Amplitude
 
-An amplitude in this datasheet is the peak-to-peak differential EMF of a source with 50 ohm in each leg. The benches drive a 200 MHz trapezoid with 300 ps edges (10 to 90%). The input network loads the source, so the pins see about 95% of the EMF at 200 MHz and the pair's gates about 85%.
+An amplitude in this datasheet is the peak-to-peak differential EMF of a source with 50 ohm in each leg. The benches drive a 200 MHz square burst with 300 ps edges (10 to 90%). The input network loads the source, so the pins see about 95% of the EMF at 200 MHz and the pair's gates about 85%.
+
+The decision follows the mean square of the input at the pair's gates, not its peak. A sine has half the mean square of an ideal square wave of the same peak-to-peak amplitude, so a 200 MHz sine needs about 1.4 times the amplitude of a square burst for the same step, and so for the same decision. The benches' burst, with its 300 ps edges, carries 0.89 of the ideal square wave's mean square, which brings the factor against it down to 1.33. The table gives the rectifier step (ENV with the input minus ENV without it, at the hold, as the rect bench measures it) for the benches' burst at 100 mVppd and for sines at 100, 130 and 150 mVppd, and the sine amplitude with the same step as the burst. That amplitude is interpolated linearly in the square root of the step between the two sine points around it.
+
+| Corner | Burst, 100 mVppd | Sine, 100 mVppd | Sine, 130 mVppd | Sine, 150 mVppd | Sine with the same step | Ratio | Netlists |
+|---|---|---|---|---|---|---|---|
+| typical | 210.5 mV | 121.7 mV | 205.1 mV | 272.5 mV | 131.7 mVppd | 1.32 | schematic |
+| slow | 311.5 mV | 180.8 mV | 303.3 mV | 401.5 mV | 131.8 mVppd | 1.32 | schematic |
+| fast | 144.3 mV | 83.5 mV | 140.9 mV | 187.5 mV | 131.5 mVppd | 1.32 | schematic |
+
+Each row comes from `signoff sim signoff/datasheet/wacten_datasheet.toml rect_sine --corner CORNER --samples 0` after `make cosim layout`, on the design of commit de5020a with benches/rect_sine.sp as committed with this table. The slow and fast runs were given an `--out` folder of their own, so that two could run at once. signoff labels the runs schematic, because the input networks, the rectifiers, wk_vg, the level shifters and the kit buffers are simulated from their schematics, while wk_bias, wk_ota, wk_hold and wk_store are extracted. The deck wakes the same blocks as the rect bench with the same zero phase, clamp release and hold times. Its burst is the chain's (benches/fixture.inc) rather than the rect bench's trapezoid, so its step is not the figure of the rectifier_step row. The sine steps at 130 and 100 mVppd stand in the ratio 1.68, 1.68 and 1.69 at typical, slow and fast, against 1.69 for the square law.
 
 ## Power-up and wake
 
-VDDD and VDDA may rise in either order, and RST_N must be held low until both are valid. From the release of RST_N the sequencer holds the analog part powered for a park of 258 clock cycles, so that every bias line and VG settle with their loads on. A wake asked for during the park starts on its last cycle. The first decision therefore starts 2.6 us after valid supplies at the earliest.
+VDDD and VDDA may rise in either order, and RST_N must be held low until both are valid. From the release of RST_N the sequencer keeps the analog part powered and zeroed for a park of 96 clock cycles, in which every bias line, VG and the mid level settle with their loads on. A wake asked for during the park starts on its last cycle. The first decision can therefore start about 1.0 us after valid supplies.
 
-| Clock cycle after EN is seen | PON | TRACK | STROBE | ZERO | CLAMP | Action |
-|---|---|---|---|---|---|---|
-| c0 | 1 | 1 | 0 | 1 | 1 | analog part powered, gates shorted and storage capacitors clamped |
-| c4 rising | 1 | 1 | 0 | 1 | 0 | clamps released |
-| c5 to c10 | 1 | 1 | 0 | 0 | 0 | rectifiers and followers settle onto the hold nodes |
-| c11 rising | 1 | 0 | 0 | 0 | 0 | both hold switches open |
-| c11 falling | 1 | 0 | 1 | 0 | 0 | latch decides |
-| c13 rising | 0 | 0 | 0 | 0 | 0 | DET captured, VALID raised, analog part powered down |
+A wake starts on the first rising clock edge that sees EN high (c0), 0 to 10 ns after EN rises.
 
-DET and VALID hold until EN falls, and a new rising edge of EN starts a new decision. EN falling in mid-sequence powers the analog part down at once and leaves VALID low.
+| Phase | Clock cycles | Starts after EN | PON | TRACK | STROBE | ZERO | CLAMP | Action |
+|---|---|---|---|---|---|---|---|---|
+| zero | c0 to c4 | 0 to 10 ns | 1 | 1 | 0 | 1 | 1 | analog part powered, gates shorted, storage capacitors clamped |
+| release | c4 to c5 | 40 to 50 ns | 1 | 1 | 0 | 1 | 0 | clamps open |
+| measure | c5 to c11 | 50 to 60 ns | 1 | 1 | 0 | 0 | 0 | shorts open, the followers track the change of ENV and THR |
+| hold | c11 rising | 110 to 120 ns | 1 | 0 | 0 | 0 | 0 | both hold switches open |
+| decide | c11 falling to c13 | 115 to 125 ns | 1 | 0 | 1 | 0 | 0 | latch decides |
+| end | c13 rising | 130 to 140 ns | 0 | 0 | 0 | 0 | 0 | DET captured, VALID raised, analog part powered down |
+
+DET and VALID hold until EN falls, and a new rising edge of EN starts a new decision. EN falling in mid-sequence powers the analog part down on the next clock edge and leaves VALID low.
 
 ## Electrical characteristics
 
-The figures come from the whole CI run (`bash .ci/run` in a clean clone) on commit 88e9e8e, at three corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The source column says what was simulated: "drawn core" means the extracted wk_bias, wk_ota and wk_hold with every other block from its schematic, "extracted" that every block of the testbench is drawn, and "model" the real-number chain model.
+The rows are those of the sign-off configuration (signoff/wacten.toml), and the figure cells are filled from a whole CI run (`bash .ci/run` in a clean clone) with the commit it ran on. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The source column gives the label that signoff puts on the row: "schematic" when any block of the testbench is simulated from its schematic, "extracted" when every block is drawn, and "model" for the real-number chain model.
 
-| Parameter | Condition | Limit | Typical | Slow | Fast | Source |
-|---|---|---|---|---|---|---|
-| Detection, 100 mVppd | nominal | asserted | asserted | asserted | asserted | drawn core |
-| Detection, 30 mVppd | nominal | low | low | **asserted** | low | drawn core |
-| Detection, 100 mVppd | 10 samples | all asserted | 10 of 10 | 10 of 10 | 10 of 10 | drawn core |
-| Detection, 30 mVppd | 10 samples | all low | 10 of 10 | **0 of 10** | **7 of 10** | drawn core |
-| First wake after power-up, 100 mVppd | supplies from zero | asserted | asserted | asserted | asserted | drawn core |
-| The wake after it, 30 mVppd | supplies from zero | low | low | **asserted** | low | drawn core |
-| Wake-up, EN to VALID | | 250 ns | 87.7 ns | 87.7 ns | 87.7 ns | drawn core |
-| Rectifier step | 100 mVppd | 120 mV min | 226 mV | 254 mV | 172 mV | drawn core |
-| Follower error, 1.4 to 2.2 V | offset removed | 5 mV max | | 0.53 mV | | extracted |
-| Follower phase margin | hold load | 55 deg min | 66.5 | 69.1 | 61.6 | extracted |
-| VDDA current, active | EN to VALID | 1.2 mA max | 670 uA | | | drawn core |
-| VDDA current, power-down | after 2 us | 1 uA max | | | 0.27 uA | drawn core |
-| Model against transistors, wake-up | | 15% max | 0.38% | 0.03% | 0.45% | model, drawn core |
-| Detection at 60 mVppd after trim (stretch) | 5 samples | asserted | **4 of 5** | | | drawn core |
-
-Bold figures miss their limit and stand in signoff/pending. The trim row is a stretch row, judged on 5 mismatch samples at typical only. In sample 4 no code makes the 60 mVppd wake assert, because even code 0000 leaves it 11.8 mV below the threshold. The other samples found 1000, 1000, 1000 and 0100.
-
-### Held margins
-
-Held ENV minus THR at the latch inputs, 4 ns after TRACK falls, for the worst nominal wake of each kind, with the mean and sigma over the 10 samples, from the chain bench of the same run (drawn core).
-
-| Corner | 100 mVppd, nominal | 30 mVppd, nominal | 30 mVppd over samples, mean and sigma | 30 mVppd margin in sigma |
-|---|---|---|---|---|
-| typical | +112 mV | -56 mV | -57 mV, 21 mV | 2.7 |
-| slow | +34 mV | **+33 mV** | +26 mV, 11 mV | **none, asserts** |
-| fast | +66 mV | -9 mV | -9 mV, 20 mV | **0.5** |
-
-The 30 mVppd wake fails at slow because ENV and THR idle at 0.6 to 1.3 V there, below the followers' 1.4 V input floor, and VG is still 13 mV off its settled value at the hold.
+| Parameter | Row | Condition | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|---|---|
+| Detection, 100 mVppd | detect_100 | nominal | asserted | | | | |
+| Detection, 30 mVppd | detect_30 | nominal | low | | | | |
+| Detection, 100 mVppd | detect_100_mismatch | 10 samples | all asserted | | | | |
+| Detection, 30 mVppd | detect_30_mismatch | 10 samples | all low | | | | |
+| First wake after power-up, 100 mVppd | start_up_100 | supplies from zero | asserted | | | | |
+| The wake after it, 30 mVppd | start_up_30 | supplies from zero | low | | | | |
+| Wake-up, EN to VALID | wake_up | | 250 ns max | | | | |
+| Wake-up at slow (stretch) | wake_up_slow_stretch | slow only | 100 ns max | | | | |
+| Rectifier step | rectifier_step | 100 mVppd | 120 mV min | | | | |
+| Follower error, 1.4 to 2.2 V | follower_error | slow only, offset removed | 5 mV max | | | | |
+| Follower phase margin | phase_margin | hold load | 55 deg min | | | | |
+| VDDA current, active | active_current | typical only, EN to VALID | 1200 uA max | | | | |
+| VDDA current, power-down | power_down_current | fast only | 1 uA max | | | | |
+| Model against transistors, wake-up | model_wake_up | | 15% max | | | | |
+| Detection at 60 mVppd after trim (stretch) | detect_60_trimmed_stretch | 5 samples at typical | asserted | | | | |
 
 ### Characteristics of the blocks
 
-These rows hold the budgets of the architecture and the cases of the design review, from the same run.
+These rows hold the budgets of the architecture and the cases of the design review.
 
-| Parameter | Limit | Typical | Slow | Fast | Source |
-|---|---|---|---|---|---|
-| Bias lines at c6 against a 2 us wake | 1 mV max | **26.6 mV** | **62.7 mV** | **25.0 mV** | drawn core |
-| Main minus replica gate common mode at c6 | 0.1 mV max | **0.55 mV** | **5.74 mV** | **1.34 mV** | drawn core |
-| ENV at 100 mVppd | 2.3 V max | | 1.94 V | | drawn core |
-| ENV idle, 10 samples | 1.45 V min | **1.26 to 2.42 V** | **0.57 to 1.28 V** | 1.63 to 2.73 V | drawn core |
-| ENV at 100 mVppd, 10 samples | 2.2 V max | **1.80 to 2.76 V** | **1.63 to 2.63 V** | **1.84 to 2.89 V** | drawn core |
-| Sigma of held ENV minus THR over the step, 10 samples | 6.7% max | **54.4%** | **not measured** | **34.1%** | drawn core |
-| VG driver loop phase margin | 55 deg min | 76.0 | 58.5 | 74.1 | extracted |
-| Threshold at trim 1000 | 32 to 48% of the step | **54.2%** | 35.0% | **57.1%** | drawn core |
-| Threshold at trim 0000 and 1111 | 20% max, 60% min | **30.6%**, 78.9% | **45.2%**, 84.1% | **20.2%**, 67.0% | drawn core |
-| Threshold monotonic over the 16 codes | yes | yes | yes | yes | drawn core |
-| VG at the hold after a 1 Vppd wake | 1 mV max | **1.47 mV** | **9.82 mV** | **5.49 mV** | drawn core |
-| 30 mVppd wake after a 1 Vppd wake | low | **asserted** | **asserted** | **asserted** | drawn core |
-| wk_lsup delay | 3 ns max | 1.74 ns | 2.42 ns | 1.50 ns | schematic |
-| wk_lsup at slow with VDDA 3.6 V | switches, 3 ns max | | 2.40 ns | | schematic |
-| Latch decision at 1 mV, worse sign | 3 ns max | 1.86 ns | 1.83 ns | 1.94 ns | schematic |
-| wk_lsdn delay | 3 ns max | 0.64 ns | 1.12 ns | 0.47 ns | schematic |
-| Model against transistors, held margin | 10% of the step max | **42.2%** | **49.8%** | **31.4%** | model, drawn core |
-| Model decision at 100 mVppd | asserted | asserted | asserted | asserted | model |
+| Parameter | Row | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|---|
+| Bias lines, end of the zero phase to the hold | bias_settling | 1 mV max | | | | |
+| Main minus replica gate common mode, end of the zero phase to the hold | gate_common_mode | 0.1 mV max | | | | |
+| Highest ENV at 100 mVppd, slow only | rectifier_headroom | 2.3 V max | | | | |
+| ENV idle, 10 samples | rectifier_floor | 0.55 V min | | | | |
+| Highest ENV at 100 mVppd, 10 samples | rectifier_ceiling | 2.5 V max | | | | |
+| Follower input idle, 10 samples | env_idle_level | 1.45 V min | | | | |
+| Highest follower input at 100 mVppd, 10 samples | env_max_level | 2.2 V max | | | | |
+| Sigma of held ENV minus THR over the step, 10 samples | offset_sigma | 6.7% max | | | | |
+| Threshold at trim 1000 | threshold_midscale | 32 to 48% of the step | | | | |
+| Threshold at trim 0000 | threshold_span_low | 20% max | | | | |
+| Threshold at trim 1111 | threshold_span_high | 60% min | | | | |
+| Threshold monotonic over the 16 codes | threshold_monotonic | yes | | | | |
+| Detection at 1 Vppd | overload_detect_1000 | asserted | | | | |
+| VG, end of the zero phase to the hold, 30 mVppd wake after a 1 Vppd wake | overload_vg | 1 mV max | | | | |
+| 30 mVppd wake after a 1 Vppd wake | overload_detect_30 | low | | | | |
+| wk_lsup delay | up_shifter_delay | 3 ns max | | | | |
+| wk_lsup at slow with VDDA 3.6 V | up_shifter_high_supply, up_shifter_high_supply_delay | switches, 3 ns max | | | | |
+| Latch decision at 1 mV, worse sign | latch_decision | 3 ns max | | | | |
+| Latch sign at 1 mV, both signs | latch_sign | right | | | | |
+| wk_lsdn delay | down_shifter_delay | 3 ns max | | | | |
+| Model against transistors, held margin | model_margin_agreement | 10% of the step max | | | | |
+| Model decision at 100 mVppd | model_detect_100 | asserted | | | | |
 
-The sigma at slow is not measured because no sample gives a positive 100 mVppd step at the held nodes, which sit at the followers' input floor.
+The threshold rows give THR's change at each code as a share of ENV's change in the same wake with a 100 mVppd burst. The ladder's codes span 9% to 67% of the step in steps of 3.875%, with midscale (1000) at 40%.
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise at the latch inputs is an estimate from `.noise` on the whole IP held in its tracking state (PON, TRACK and VGEN high, trim 1000, no input). The output is held ENV minus held THR, and the kick of the latch and the sampling by the hold switches are not included. At typical the integrated noise from 1 kHz to 10 GHz is 2.34 mV rms, of which 1.85 mV lies below 10 MHz and almost all of the rest below 30 MHz, where the rectifiers' ripple filters and the followers roll off (`signoff sim signoff/datasheet/wacten_datasheet.toml noise --corner typical --samples 0`, drawn core, the deck as committed in 780e14a). Against the offset sigma of about 20 mV at typical, noise is a small share of the error at the latch.
-
-![Noise at the latch inputs](images/noise.png)
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise at the latch inputs is estimated from `.noise` on the whole IP held in its measure phase (PON and TRACK high, clamps and shorts open, trim 1000, no input), by benches/noise.sp in signoff/datasheet/wacten_datasheet.toml. The output is held ENV minus held THR, and the kick of the latch and the sampling by the hold switches and clamps are not included. The deck has not been run on the current design, and no noise figure is given.
 
 ## Curves
 
-Each curve is drawn by `make plots` from runs that CI does not make (signoff/datasheet/wacten_datasheet.toml, which includes the project's configuration) and by doc/plots.py. The detection curve reads the logs of `make model-sweeps`.
-
-![Rectifier step against amplitude](images/rectifier_step.png)
-
-The rectifier step at c6 follows the square of the amplitude: 9.1, 20.4, 56.4, 110, 224, 436 and 881 mV at 20, 30, 50, 70, 100, 140 and 200 mVppd (rect_sweep bench at typical with `signoff sim signoff/datasheet/wacten_datasheet.toml rect_sweep --corner typical --samples 0`, drawn core, the deck as committed in 9eb0937).
-
-![Follower error](images/follower_error.png)
-
-![Follower loop gain](images/loop_gain.png)
-
-![One wake](images/one_wake.png)
-
-The held nodes fall together when STROBE rises, from the latch's kickback through its input gates, and return when the latch is reset. The margin is read before the strobe.
-
-![Detection against amplitude, model](images/detection_model.png)
-
-The model asserts DET from 85, 75 and 80 mVppd at typical, slow and fast, because its threshold, fitted from the replica at trim 1000, sits at 52 to 65% of the step (doc/model.md, `make model-sweeps` on commit 927f585).
+`make plots` draws the datasheet's curves into doc/images/ from runs that CI does not make (signoff/datasheet/wacten_datasheet.toml, which includes the project's configuration) and from doc/plots.py. The curves in doc/images/ were drawn before the zero phase and do not describe the current design, so none is shown here.
 
 ## Chain model
 
-The real-number chain model (model/, doc/model.md) runs with the sequencer RTL under Verilator. Its parameters are fitted at each corner from block decks of the rectifiers, the ladder, a follower and the latch with the drawn core extracted. It predicts the wake-up time within 0.5% at every corner. Its held margins do not agree with the transistors', because the block decks see VG settled while the chain's VG still moves at the hold (design review R13), which the model does not carry.
+The real-number chain model (model/, doc/model.md) runs with the sequencer RTL under Verilator. Its parameters are fitted at each corner from block decks of the rectifiers, the ladder, a follower and the latch, and its wake is compared with a transistor wake of the whole IP in the rows model_wake_up, model_margin_agreement and model_detect_100. The figures in doc/model.md were made before the zero phase.
 
 ## Sequencer
 
-The sequencer is synthesised and routed by the stock OpenROAD flow for ihp-sg13g2 (`make flow`) at 100 MHz with a 5% derate.
-
-| Corner | Liberty | Setup slack | Hold slack | Route violations | Cells | Cell area |
-|---|---|---|---|---|---|---|
-| slow | 1.08 V, 125 C | 2.262 ns | 0.320 ns | 0 | 111 | 1934 um2 |
-| fast | 1.32 V, -40 C | 2.574 ns | 0.100 ns | 0 | 111 | 1934 um2 |
-
-The figures come from the seq_flow bench of the whole CI run on commit 88e9e8e. Each corner is timed alone with its own Liberty, on parasitics extracted by OpenRCX and scaled by 1.11 at slow and 0.89 at fast.
+The sequencer is synthesised and routed by the stock OpenROAD flow for ihp-sg13g2 (`make flow`) at 100 MHz with a 5% derate. Each corner is timed alone with its own Liberty (1.08 V and 125 C at slow, 1.32 V and -40 C at fast), on parasitics extracted by OpenRCX and scaled by 1.11 at slow and 0.89 at fast. The rows sequencer_route, sequencer_setup_slack and sequencer_hold_slack judge the result.
 
 ## Layout
 
-The core is drawn: the bias generator with its VG reference and driver, both followers and both hold capacitors. Each is placed from the kit's PCells by a KLayout script in layout/, has zero DRC errors and an LVS match, and is simulated from its extraction (Magic, capacitance only) in every row of the whole chain. The rectifiers, the ladder, the latch and the level shifters are simulated from their schematics with estimated wire loads.
+Four blocks are drawn: the bias generator (wk_bias), both followers (wk_ota), both hold capacitors (wk_hold) and the storage capacitors with their clamps and mid level (wk_store). Each is placed from the kit's PCells by a KLayout script in layout/, is judged by a configuration of its own with DRC and LVS, and is simulated from its extraction (Magic, capacitance only) in every row of the whole chain. The input networks, the rectifiers, the ladder, wk_vg, the latch and the level shifters are simulated from their schematics with estimated wire loads.
+
+![Drawn bias generator](images/wk_bias.png)
 
 ![Drawn follower](images/wk_ota.png)
 
+![Drawn storage capacitors and clamps](images/wk_store.png)
+
 ## Open items
 
-Every figure that misses its limit and every part not built stands in signoff/pending with its reason, and `make check` prints that list. In short:
-
-| Item | State |
-|---|---|
-| Detection at 30 mVppd at slow, nominal, in the samples and after power-up | asserts, because ENV and THR idle below the followers' input floor and VG is still moving at the hold |
-| Detection at 30 mVppd in the fast samples | 3 of 10 samples assert |
-| Bias settling, gate common mode, VG after an overload | VG and the cascode lines still move at c6 |
-| Threshold at midscale and at code 0000 | above their ranges, from the replica's gate common mode while VG settles |
-| ENV idle and highest levels over the samples, offset sigma | the single devices of the VG driver and reference and the squaring pairs' mismatch |
-| Model against transistors on the held margin | the model carries no VG settling |
-| Follower slip fault (mirror cascode on VBN) | reaches no simulated netlist and moves no row |
-| Passive crossings | ENV leaves the followers' range at fast with passives wcs and at slow with passives bcs |
-| Whole CI run time | 46.7 minutes against 45 |
-| Hysteretic threshold | later work, not designed |
+Every figure that misses its limit and every part not built stands in signoff/pending with its reason, and `make check` prints that list. The hysteretic threshold is later work and is not designed.
