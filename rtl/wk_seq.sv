@@ -98,7 +98,7 @@ module wk_seq #(
         end
     end
 
-    // power, zeroing, and the vg driver one cycle longer
+    // power, zeroing, and VGEN one cycle longer for the bias plates
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             park_count <= PARK_BITS'(PARK_CYCLES);
