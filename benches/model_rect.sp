@@ -73,9 +73,9 @@ xrect30 vdda vss gp30 gn30 env30 vcasc vbn pon ponb wk_rect
 xin100 rx100p rx100n gp100 gn100 vg vg zero zerob vdda vss wk_input
 xrect100 vdda vss gp100 gn100 env100 vcasc vbn pon ponb wk_rect
 
-* replica, plates on ground and gate resistors on the ladder taps, as in the top level
+* replica, plates on ground and the shorter gate resistors on the ladder taps, as in the top level
 xladder vdda vss vg tp tn vbp vbn pon ponb trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b wk_ladder
-xinr vss vss gpr gnr tp tn zero zerob vdda vss wk_input
+xinr vss vss gpr gnr tp tn zero zerob vdda vss wk_input rb_l=0.55u
 xrectr vdda vss gpr gnr thr vcasc vbn pon ponb wk_rect
 
 * storage, each rectifier loaded by its follower and hold
@@ -91,10 +91,11 @@ xotar vdda vss thrz folr folr vbn vbp vcn vcp pon ponb wk_ota
 xholdr vdda vss folr heldr track trackb wk_hold
 
 .control
-save v(pon) v(env0) v(env30) v(env100) v(thr)
+save v(pon) v(zero) v(clamp) v(env0) v(env30) v(env100) v(thr) v(envz0) v(envz30) v(envz100) v(thrz) v(gp100) v(gn100)
 tran 50p 3540n 0 0.25n uic
+let burst100 = v(gp100) - v(gn100)
 set wr_singlescale
 set wr_vecnames
-wrdata model_rect.txt v(pon) v(env0) v(env30) v(env100) v(thr)
+wrdata model_rect.txt v(pon) v(zero) v(clamp) v(env0) v(env30) v(env100) v(thr) v(envz0) v(envz30) v(envz100) v(thrz) burst100
 .endc
 .end

@@ -23,7 +23,7 @@ VCLK1 clk_1 0 PULSE(0 {vddd} 4.5n 1n 1n 4n 10n 293)
 VCLK2 clk_src clk_1 PULSE(0 {vddd} {w2-13.5n} 1n 1n 4n 10n 22)
 
 .control
-save v(en) v(valid) v(det) v(track) v(zero) v(amp) v(xdut.env_held) v(xdut.thr_held)
+save v(en) v(valid) v(det) v(track) v(zero) v(amp) v(xdut.env) v(xdut.thr) v(xdut.env_z) v(xdut.thr_z) v(xdut.env_held) v(xdut.thr_held)
 tran 0.1n 3460n 0 20n uic
 let en = v(en)
 let valid = v(valid)
@@ -35,5 +35,6 @@ let margin = v(xdut.env_held) - v(xdut.thr_held)
 set wr_singlescale
 set wr_vecnames
 wrdata tran_wake.txt en valid det track zero amp margin
+wrdata tran_wake_nodes.txt v(xdut.env) v(xdut.thr) v(xdut.env_z) v(xdut.thr_z) v(xdut.env_held) v(xdut.thr_held)
 .endc
 .end
