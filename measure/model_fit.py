@@ -5,8 +5,13 @@ from scipy.optimize import brentq
 
 from measure.waveform import MeasureError, crossings, sample
 
-# the hold opens at c6, six clock cycles after PON rises
-HOLD_DELAY = 60e-9
+# wake instants after PON rises: the clamps open at c4, the short at c5 and the hold at c11
+CLAMP_DELAY = 40e-9
+RELEASE_DELAY = 50e-9
+HOLD_DELAY = 110e-9
+
+# the zero phase's level is read this long before the short opens, clear of the ZERO edge
+SETTLED_BEFORE = 1e-9
 
 
 def first_edge(time, signal, level, direction, after=0.0):
@@ -17,58 +22,139 @@ def first_edge(time, signal, level, direction, after=0.0):
     return edges[0]
 
 
+def finite(traces, what):
+    for trace in traces:
+        if not np.all(np.isfinite(trace)):
+            raise MeasureError(f"{what} holds a sample that is not a finite number")
+
+
+def wake_steps(time, on, trace):
+    """A trace's level at the end of the zero phase of the wake that starts at on, and its change from there to the hold."""
+    zeroed, held = sample(time, trace, [on + RELEASE_DELAY - SETTLED_BEFORE, on + HOLD_DELAY])
+    return zeroed, held - zeroed
+
+
+def rise_time(time, start, trace, initial, final):
+    """Time from start to where a trace first covers 63% of its way from initial to final."""
+    target = initial + (1 - math.exp(-1)) * (final - initial)
+    return first_edge(time, trace, target, 1 if final > initial else -1, start) - start
+
+
 def rectifier(time, pon, traces, logic_high, after=0.0):
-    """Idle level and gain in V per Vppd squared at the hold, time constant and off level, from ENV at several amplitudes.
+    """Zero-phase level, step per Vppd squared, residue, leak through the short, time constants and off level from ENV.
 
     traces maps the burst amplitude in Vppd to ENV; one of them must be the quiet one (0).
     The wake is the first rising edge of PON after the given time.
     """
     if 0.0 not in traces or len(traces) < 2:
         raise MeasureError("the rectifier fit needs the quiet trace and at least one burst")
-    for env in traces.values():
-        if not np.all(np.isfinite(env)):
-            raise MeasureError("a rectifier trace holds a sample that is not a finite number")
+    finite(traces.values(), "a rectifier trace")
     on = first_edge(time, pon, logic_high / 2, 1, after)
-    hold = on + HOLD_DELAY
     amplitudes = np.array(sorted(traces))
     squares = amplitudes**2
-    levels = np.array([sample(time, traces[amplitude], hold)[0] for amplitude in amplitudes])
-    gain, idle = np.polyfit(squares, levels, 1)
-    residual = np.max(np.abs(levels - (idle + gain * squares)))
+    zeroed, steps = np.array([wake_steps(time, on, traces[amplitude]) for amplitude in amplitudes]).T
 
-    # ENV does not settle as one pole, so the time constant is taken where the largest burst's
-    # trace first covers 63% of its way from the off level to its level at the hold. ENV leaves
-    # its off level early in the PON edge, so the time counts from 10% of that edge.
+    # The step's square law is fitted through the quiet wake's own step, which is the residue that
+    # both sides share. What the short lets through shows as the zero-phase level's own square law.
+    bursts = squares > 0
+    gain = np.sum((steps[bursts] - steps[0]) * squares[bursts]) / np.sum(squares[bursts] ** 2)
+    residual = np.max(np.abs(steps - (steps[0] + gain * squares)))
+    through = np.sum((zeroed[bursts] - zeroed[0]) * squares[bursts]) / np.sum(squares[bursts] ** 2)
+    share = through / (gain + through) if gain + through != 0 else 0.0
+    if share < 0 or share >= 1:
+        raise MeasureError(f"the zero-phase level moves {share:.2f} of the full square law, outside 0 to 1")
+
+    # Opening the short kicks both gate pairs' common mode, so the time constant is read on the
+    # largest burst against the quiet trace.
+    release = on + RELEASE_DELAY
+    burst = traces[amplitudes[-1]] - traces[0.0]
+    tau = rise_time(time, release, burst, zeroed[-1] - zeroed[0], zeroed[-1] - zeroed[0] + steps[-1] - steps[0])
+
+    # the model approaches the step with the same pole, so the step's final value is fitted
+    reached = 1 - math.exp(-(HOLD_DELAY - RELEASE_DELAY) / tau)
+    gain /= reached
+
+    # power-up onto the zero-phase level, counted from 10% of the PON edge because ENV leaves early in it
     start = first_edge(time, pon, 0.1 * logic_high, 1, after)
-    largest = amplitudes[-1]
     off = sample(time, traces[0.0], start - 1e-9)[0]
-    target = off + (1 - math.exp(-1)) * (levels[-1] - off)
-    direction = 1 if levels[-1] > off else -1
-    reached = first_edge(time, traces[largest], target, direction, start)
+    rise = rise_time(time, start, traces[0.0], off, zeroed[0])
     return {
-        "rect_idle_v": idle,
-        "rect_gain_v_per_v2": gain,
-        "rect_tau_ns": (reached - start) * 1e9,
+        "rect_idle_v": zeroed[0],
+        "rect_residue_v": steps[0] / reached,
+        "rect_gain_v_per_v2": gain + through,
+        "rect_leak": math.sqrt(share),
+        "rect_tau_ns": tau * 1e9,
+        "rect_start_ns": rise * 1e9,
         "rect_off_v": off,
         "rect_fit_residual_mv": residual * 1e3,
-        "rect_step_mv": (levels[-1] - levels[0]) * 1e3,
+        "rect_step_mv": (steps[-1] - steps[0]) * 1e3,
     }
 
 
-def ladder(time, pon, quiet, thr, codes, logic_high):
-    """Threshold above the quiet envelope at the hold of each wake, as a line over the trim code.
+def gate_response(duration, gate_tau, rect_tau, step=0.05e-9):
+    """THR's share of its final step a duration after the short opens, with the model's own integration:
+    the gates approach the ladder's differential with one pole, THR's target is its square, and ENV's pole follows."""
+    gates = 0.0
+    level = 0.0
+    for _ in range(int(round(duration / step))):
+        gates += (1 - gates) * (1 - math.exp(-step / gate_tau))
+        level += (gates**2 - level) * (1 - math.exp(-step / rect_tau))
+    return level
 
-    codes lists the trim code of each wake in order, one wake a rising edge of PON.
+
+def replica(time, pon, quiet, thr, codes, logic_high, rect_tau):
+    """Zero-phase level, step line over the trim code and gate time constant of the replica, from THR and the quiet ENV.
+
+    codes lists the trim code of each wake in order, one wake a rising edge of PON, the last wakes of the record.
+    The step is THR's own, over the quiet ENV's drift that both sides share. The line is the final step, which a
+    model that approaches it as gate_response does meets at the hold. The gate time constant is taken at the first
+    code, the one that the chain runs at.
     """
+    finite([quiet, thr], "the replica trace")
     edges = crossings(time, pon, logic_high / 2, 1)
     if edges.size < len(codes):
         raise MeasureError(f"{len(codes)} trim codes but {edges.size} wakes")
     if len(set(codes)) < 2:
-        raise MeasureError("the ladder line needs at least two different trim codes")
-    holds = edges[-len(codes):] + HOLD_DELAY
-    thresholds = sample(time, thr, holds) - sample(time, quiet, holds)
-    slope, offset = np.polyfit(np.asarray(codes, dtype=float), thresholds, 1)
-    return {"ladder_offset_v": offset, "ladder_slope_v": slope}
+        raise MeasureError("the replica line needs at least two different trim codes")
+    ons = edges[-len(codes):]
+    own = thr - quiet
+    zeroed = np.array([wake_steps(time, on, thr)[0] for on in ons])
+    start, steps = np.array([wake_steps(time, on, own) for on in ons]).T
+    if abs(steps[0]) < 1e-3:
+        raise MeasureError(f"THR moves {steps[0] * 1e3:.2f} mV against the quiet ENV at code {codes[0]}, too little for its time constant")
+
+    # the step at the hold over the step halfway there sets the gate time constant
+    interval = HOLD_DELAY - RELEASE_DELAY
+    halfway = sample(time, own, ons[0] + RELEASE_DELAY + interval / 2)[0] - start[0]
+    ratio = steps[0] / halfway if halfway != 0 else math.inf
+
+    def mismatch(gate_tau):
+        return gate_response(interval, gate_tau, rect_tau) / gate_response(interval / 2, gate_tau, rect_tau) - ratio
+
+    low, high = 0.2e-9, 2 * interval
+    if not mismatch(low) < 0 < mismatch(high):
+        raise MeasureError(f"THR's step at the hold is {ratio:.3g} times its step halfway, outside what gate settling gives")
+    tau = brentq(mismatch, low, high, xtol=1e-12)
+    reached = gate_response(interval, tau, rect_tau)
+    slope, offset = np.polyfit(np.asarray(codes, dtype=float), steps / reached, 1)
+    return {
+        "replica_idle_v": float(np.mean(zeroed)),
+        "replica_tau_ns": tau * 1e9,
+        "ladder_offset_v": offset,
+        "ladder_slope_v": slope,
+    }
+
+
+def store(time, pon, source, stored, logic_high, after=0.0):
+    """Mid level and division of the storage capacitor, from a rectifier output and its follower input."""
+    finite([source, stored], "a storage trace")
+    on = first_edge(time, pon, logic_high / 2, 1, after)
+    mid = sample(time, stored, on + CLAMP_DELAY - SETTLED_BEFORE)[0]
+    _, moved = wake_steps(time, on, source)
+    _, passed = wake_steps(time, on, stored)
+    if abs(moved) < 10e-3:
+        raise MeasureError(f"the storage fit needs a step at its input, and it moved {moved * 1e3:.1f} mV")
+    return {"store_mid_v": mid, "store_gain": passed / moved}
 
 
 def follower(time, source, held, steps):

@@ -24,32 +24,61 @@ def settled(time, on, initial, final, tau):
     return np.where(time < on, initial, final + (initial - final) * np.exp(-after / tau))
 
 
-def rectifier_record(idle=1.62, gain=22.0, tau=5e-9, off=0.05):
-    time = np.arange(0, 200e-9, STEP)
+def zeroed_wake(time, on, off, zeroed, final, tau, rise):
+    """A trace that settles onto its zero-phase level when PON rises and onto its final level when the short opens."""
+    release = on + model_fit.RELEASE_DELAY
+    level = settled(time, on, off, zeroed, rise)
+    return np.where(time < release, level, settled(time, release, zeroed, final, tau))
+
+
+def rectifier_record(idle=1.62, gain=22.0, residue=0.004, leak=0.2, tau=0.5e-9, off=0.05):
+    time = np.arange(0, 250e-9, STEP)
     on = 50e-9
     pon = logic(time, [on])
-    traces = {amplitude: settled(time, on, off, idle + gain * amplitude**2, tau) for amplitude in (0.0, 0.03, 0.1)}
+    traces = {
+        amplitude: zeroed_wake(time, on, off, idle + gain * (leak * amplitude) ** 2, idle + residue + gain * amplitude**2, tau, 2e-9)
+        for amplitude in (0.0, 0.03, 0.1)
+    }
     return time, pon, traces
 
 
 def test_rectifier_known_answer():
     time, pon, traces = rectifier_record()
     result = model_fit.rectifier(time, pon, traces, HIGH)
-    assert result["rect_idle_v"] == pytest.approx(1.62, abs=1e-3)
-    assert result["rect_gain_v_per_v2"] == pytest.approx(22.0, rel=0.01)
-    assert result["rect_tau_ns"] == pytest.approx(5.0, abs=0.2)
+    assert result["rect_idle_v"] == pytest.approx(1.62, abs=1e-4)
+    assert result["rect_residue_v"] == pytest.approx(0.004, abs=1e-5)
+    assert result["rect_gain_v_per_v2"] == pytest.approx(22.0, rel=1e-3)
+    assert result["rect_leak"] == pytest.approx(0.2, abs=1e-3)
+    assert result["rect_tau_ns"] == pytest.approx(0.5, abs=0.02)
+    assert result["rect_start_ns"] == pytest.approx(2.0 + 0.1, abs=0.05)
     assert result["rect_off_v"] == pytest.approx(0.05, abs=1e-3)
-    assert result["rect_step_mv"] == pytest.approx(220, rel=0.01)
-    assert result["rect_fit_residual_mv"] < 1
+    assert result["rect_step_mv"] == pytest.approx(220 * (1 - 0.04), rel=1e-3)
+    assert result["rect_fit_residual_mv"] < 0.01
 
 
 def test_rectifier_gain_doubled_and_inverted():
     time, pon, traces = rectifier_record(gain=44.0)
-    assert model_fit.rectifier(time, pon, traces, HIGH)["rect_gain_v_per_v2"] == pytest.approx(44.0, rel=0.01)
-    time, pon, traces = rectifier_record(gain=-22.0)
     result = model_fit.rectifier(time, pon, traces, HIGH)
-    assert result["rect_gain_v_per_v2"] == pytest.approx(-22.0, rel=0.01)
+    assert result["rect_gain_v_per_v2"] == pytest.approx(44.0, rel=1e-3)
+    assert result["rect_leak"] == pytest.approx(0.2, abs=1e-3)
+    time, pon, traces = rectifier_record(gain=-22.0, residue=-0.004)
+    result = model_fit.rectifier(time, pon, traces, HIGH)
+    assert result["rect_gain_v_per_v2"] == pytest.approx(-22.0, rel=1e-3)
+    assert result["rect_residue_v"] == pytest.approx(-0.004, abs=1e-5)
     assert result["rect_step_mv"] < 0
+
+
+def test_rectifier_slow_pole_keeps_the_final_step():
+    time, pon, traces = rectifier_record(tau=12e-9)
+    result = model_fit.rectifier(time, pon, traces, HIGH)
+    assert result["rect_tau_ns"] == pytest.approx(12.0, rel=0.02)
+    assert result["rect_gain_v_per_v2"] == pytest.approx(22.0, rel=1e-3)
+    assert result["rect_residue_v"] == pytest.approx(0.004, abs=1e-5)
+
+
+def test_rectifier_without_leak():
+    time, pon, traces = rectifier_record(leak=0.0)
+    assert model_fit.rectifier(time, pon, traces, HIGH)["rect_leak"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_rectifier_needs_quiet_trace():
@@ -73,36 +102,118 @@ def test_rectifier_garbled_trace_fails():
         model_fit.rectifier(time, pon, traces, HIGH)
 
 
-def ladder_record(offset, slope, codes=(8, 0, 15)):
-    time = np.arange(0, 700e-9, STEP)
+def test_rectifier_zero_phase_above_the_full_level_fails():
+    time, pon, traces = rectifier_record(leak=1.2)
+    with pytest.raises(MeasureError):
+        model_fit.rectifier(time, pon, traces, HIGH)
+
+
+WAKE = 250e-9
+
+
+RECT_TAU = 12e-9
+
+
+def replica_record(offset, slope, tau=13e-9, idle=1.7, residue=0.004, codes=(8, 0, 15)):
+    """Wakes every 250 ns from 100 ns. After the short opens, the gates approach the ladder's differential with
+    one pole, and THR follows its square through the rectifier's pole."""
+    time = np.arange(0, 100e-9 + WAKE * len(codes), STEP)
     edges = []
-    for number in range(len(codes)):
-        edges += [100e-9 + 200e-9 * number, 180e-9 + 200e-9 * number]
-    pon = logic(time, edges)
-    quiet = np.full_like(time, 1.6)
+    quiet = np.full_like(time, 0.05)
     thr = quiet.copy()
     for number, code in enumerate(codes):
-        window = (time > 100e-9 + 200e-9 * number) & (time < 200e-9 + 200e-9 * number)
-        thr[window] += offset + slope * code
-    return time, pon, quiet, thr
+        on = 100e-9 + WAKE * number
+        edges += [on, on + 130e-9]
+        window = (time >= on) & (time < on + WAKE)
+        quiet[window] = zeroed_wake(time[window], on, 0.05, 1.6, 1.6 + residue, 0.5e-9, 1e-9)
+        after = time[window] - on - model_fit.RELEASE_DELAY
+        gates = 1 - np.exp(-np.clip(after, 0, None) / tau)
+        level = np.zeros_like(after)
+        for index in range(1, after.size):
+            level[index] = level[index - 1] + (gates[index] ** 2 - level[index - 1]) * (1 - math.exp(-STEP / RECT_TAU))
+        thr[window] = quiet[window] + idle - 1.6 + (offset + slope * code) * level
+    return time, logic(time, edges), quiet, thr
 
 
-def test_ladder_known_answer():
-    time, pon, quiet, thr = ladder_record(0.03, 0.005)
-    result = model_fit.ladder(time, pon, quiet, thr, (8, 0, 15), HIGH)
-    assert result["ladder_offset_v"] == pytest.approx(0.03, abs=1e-5)
-    assert result["ladder_slope_v"] == pytest.approx(0.005, abs=1e-6)
+def test_replica_known_answer():
+    time, pon, quiet, thr = replica_record(0.03, 0.005)
+    result = model_fit.replica(time, pon, quiet, thr, (8, 0, 15), HIGH, RECT_TAU)
+    assert result["ladder_offset_v"] == pytest.approx(0.03, abs=2e-5)
+    assert result["ladder_slope_v"] == pytest.approx(0.005, abs=2e-6)
+    assert result["replica_tau_ns"] == pytest.approx(13.0, rel=0.02)
+    assert result["replica_idle_v"] == pytest.approx(1.7, abs=1e-4)
 
 
-def test_ladder_inverted_slope():
-    time, pon, quiet, thr = ladder_record(0.1, -0.005)
-    assert model_fit.ladder(time, pon, quiet, thr, (8, 0, 15), HIGH)["ladder_slope_v"] == pytest.approx(-0.005, abs=1e-6)
+def test_replica_slow_gates_and_inverted_slope():
+    time, pon, quiet, thr = replica_record(0.1, -0.005, tau=26e-9)
+    result = model_fit.replica(time, pon, quiet, thr, (8, 0, 15), HIGH, RECT_TAU)
+    assert result["ladder_slope_v"] == pytest.approx(-0.005, rel=2e-3)
+    assert result["ladder_offset_v"] == pytest.approx(0.1, rel=2e-3)
+    assert result["replica_tau_ns"] == pytest.approx(26.0, rel=0.02)
 
 
-def test_ladder_missing_wake_fails():
-    time, pon, quiet, thr = ladder_record(0.03, 0.005, codes=(8, 0))
+def test_replica_drift_shared_with_env_is_left_out():
+    time, pon, quiet, thr = replica_record(0.03, 0.005, residue=-0.02)
+    result = model_fit.replica(time, pon, quiet, thr, (8, 0, 15), HIGH, RECT_TAU)
+    assert result["ladder_offset_v"] == pytest.approx(0.03, abs=2e-5)
+
+
+def test_replica_missing_wake_fails():
+    time, pon, quiet, thr = replica_record(0.03, 0.005, codes=(8, 0))
     with pytest.raises(MeasureError):
-        model_fit.ladder(time, pon, quiet, thr, (8, 0, 15), HIGH)
+        model_fit.replica(time, pon, quiet, thr, (8, 0, 15), HIGH, RECT_TAU)
+
+
+def test_replica_that_never_moves_fails():
+    time, pon, quiet, thr = replica_record(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        model_fit.replica(time, pon, quiet, thr, (8, 0, 15), HIGH, RECT_TAU)
+
+
+def test_replica_garbled_trace_fails():
+    time, pon, quiet, thr = replica_record(0.03, 0.005)
+    thr[3000] = np.nan
+    with pytest.raises(MeasureError):
+        model_fit.replica(time, pon, quiet, thr, (8, 0, 15), HIGH, RECT_TAU)
+
+
+def store_record(gain, mid=1.8, step=0.2):
+    time = np.arange(0, 250e-9, STEP)
+    on = 50e-9
+    source = zeroed_wake(time, on, 0.05, 1.6, 1.6 + step, 0.5e-9, 2e-9)
+    clamp_open = on + model_fit.CLAMP_DELAY
+    reference = np.interp(clamp_open, time, source)
+    stored = np.where(time < clamp_open, mid, mid + gain * (source - reference))
+    return time, logic(time, [on]), source, stored
+
+
+def test_store_known_answer():
+    time, pon, source, stored = store_record(0.8)
+    result = model_fit.store(time, pon, source, stored, HIGH)
+    assert result["store_gain"] == pytest.approx(0.8, rel=1e-6)
+    assert result["store_mid_v"] == pytest.approx(1.8, abs=1e-6)
+
+
+def test_store_halved_and_inverted():
+    time, pon, source, stored = store_record(0.4)
+    assert model_fit.store(time, pon, source, stored, HIGH)["store_gain"] == pytest.approx(0.4, rel=1e-6)
+    time, pon, source, stored = store_record(0.8, step=-0.2)
+    assert model_fit.store(time, pon, source, stored, HIGH)["store_gain"] == pytest.approx(0.8, rel=1e-6)
+    time, pon, source, stored = store_record(-0.8)
+    assert model_fit.store(time, pon, source, stored, HIGH)["store_gain"] == pytest.approx(-0.8, rel=1e-6)
+
+
+def test_store_without_a_step_fails():
+    time, pon, source, stored = store_record(0.8, step=0.0)
+    with pytest.raises(MeasureError):
+        model_fit.store(time, pon, source, stored, HIGH)
+
+
+def test_store_garbled_trace_fails():
+    time, pon, source, stored = store_record(0.8)
+    stored[1200] = np.inf
+    with pytest.raises(MeasureError):
+        model_fit.store(time, pon, source, stored, HIGH)
 
 
 def follower_record(slew, tau, offset):
