@@ -52,12 +52,13 @@ module wake_tb;
     // record in the layout of an ngspice wrdata file, amplitude in volts
     initial begin
         table_file = $fopen("model_wake.txt", "w");
-        $fdisplay(table_file, "time en valid det track zero amp margin env thr env_held thr_held");
+        $fdisplay(table_file, "time en valid det track zero amp margin env thr env_z thr_z env_held thr_held");
         #(RECORD_NS);
         while ($realtime < END_NS) begin
-            $fdisplay(table_file, "%.6e %0d %0d %0d %0d %0d %.6e %.6e %.6e %.6e %.6e %.6e",
+            $fdisplay(table_file, "%.6e %0d %0d %0d %0d %0d %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e",
                       $realtime * 1e-9, en, valid, det, track, zero, amplitude_mvppd * 1e-3,
-                      dut.env_held - dut.thr_held, dut.env, dut.thr, dut.env_held, dut.thr_held);
+                      dut.env_held - dut.thr_held, dut.env, dut.thr, dut.env_z, dut.thr_z,
+                      dut.env_held, dut.thr_held);
             #0.1;
         end
         $fclose(table_file);
