@@ -51,11 +51,14 @@ def simulate(name, folder, environment, record):
 
 def block_parameters(folder, environment, logic_high, supply):
     simulate("model_rect", folder, environment, "model_rect.txt")
-    table = read_table(folder / "model_rect.txt", ("time", "v(pon)", "v(env0)", "v(env30)", "v(env100)", "v(thr)"))
+    columns = ("time", "v(pon)", "v(env0)", "v(env30)", "v(env100)", "v(thr)", "v(envz100)")
+    table = read_table(folder / "model_rect.txt", columns)
     time = table["time"]
     traces = {amplitude: table[column] for amplitude, column in AMPLITUDES.items()}
     parameters = model_fit.rectifier(time, table["v(pon)"], traces, supply, BIAS_SETTLED)
-    parameters.update(model_fit.ladder(time, table["v(pon)"], table["v(env0)"], table["v(thr)"], TRIM_CODES, supply))
+    parameters.update(model_fit.replica(time, table["v(pon)"], table["v(env0)"], table["v(thr)"], TRIM_CODES, supply,
+                                        parameters["rect_tau_ns"] * 1e-9))
+    parameters.update(model_fit.store(time, table["v(pon)"], table["v(env100)"], table["v(envz100)"], supply, BIAS_SETTLED))
 
     simulate("model_follower", folder, environment, "model_follower.txt")
     table = read_table(folder / "model_follower.txt", ("time", "v(src)", "v(held)"))
@@ -128,6 +131,7 @@ def main():
         simulate("model_wake", folder, environment, "tran_wake.txt")
         transistors = wake_figures(folder / "tran_wake.txt", logic_high)
 
+        # the step at ENV, as the rectifier deck gives it, scales the margins' difference
         step = parameters["rect_step_mv"] * 1e-3
         if step <= 0:
             raise MeasureError(f"the transistors' 100 mVppd step is {step * 1e3:.1f} mV")
@@ -143,18 +147,26 @@ def main():
             emit(f"det_{label}_tran", theirs.decision)
         emit("wake_model_ns", max(wake.delay for wake in model) * 1e9)
         emit("wake_tran_ns", max(wake.delay for wake in transistors) * 1e9)
+        emit("step_100_env_mv", parameters["rect_step_mv"])
+        emit("step_100_envz_mv", parameters["rect_step_mv"] * parameters["store_gain"])
 
         # fitted parameters in the units of the figures
         emit("rect_idle_v", parameters["rect_idle_v"])
+        emit("rect_residue_mv", parameters["rect_residue_v"] * 1e3)
         emit("rect_gain_mv_per_mvppd2", parameters["rect_gain_v_per_v2"] * 1e-3)
+        emit("rect_leak", parameters["rect_leak"])
         emit("rect_tau_ns", parameters["rect_tau_ns"])
+        emit("rect_start_ns", parameters["rect_start_ns"])
         emit("rect_off_v", parameters["rect_off_v"])
         emit("rect_fit_residual_mv", parameters["rect_fit_residual_mv"])
-        emit("step_100_mv", parameters["rect_step_mv"])
+        emit("replica_idle_v", parameters["replica_idle_v"])
+        emit("replica_tau_ns", parameters["replica_tau_ns"])
         emit("ladder_offset_mv", parameters["ladder_offset_v"] * 1e3)
         emit("ladder_slope_mv", parameters["ladder_slope_v"] * 1e3)
-        midscale = parameters["ladder_offset_v"] + MIDSCALE * parameters["ladder_slope_v"]
-        emit("thr_mid_model_pct", 100 * midscale / (parameters["rect_gain_v_per_v2"] * 0.1**2))
+        midscale = parameters["ladder_offset_v"] + MIDSCALE * parameters["ladder_slope_v"] - parameters["rect_residue_v"]
+        emit("thr_mid_model_pct", 100 * midscale / step)
+        emit("store_mid_v", parameters["store_mid_v"])
+        emit("store_gain", parameters["store_gain"])
         emit("follower_slew_v_per_us", parameters["follower_slew_v_per_ns"] * 1e3)
         emit("follower_tau_ns", parameters["follower_tau_ns"])
         emit("follower_offset_mv", parameters["follower_offset_v"] * 1e3)

@@ -110,9 +110,11 @@ def document(results):
 
     lines.append("### Model bench at each corner\n")
     names = ["wake_err_pct", "margin_err_pct", "margin_100_model_mv", "margin_100_tran_mv", "margin_30_model_mv",
-             "margin_30_tran_mv", "step_100_mv", "rect_idle_v", "rect_gain_mv_per_mvppd2", "rect_tau_ns",
-             "ladder_offset_mv", "ladder_slope_mv", "thr_mid_model_pct", "follower_slew_v_per_us", "follower_tau_ns",
-             "follower_offset_mv", "latch_offset_mv", "latch_decide_ns", "latch_tau_ns", "lsup_delay_ns", "lsdn_delay_ns"]
+             "margin_30_tran_mv", "step_100_env_mv", "step_100_envz_mv", "rect_idle_v", "rect_residue_mv",
+             "rect_gain_mv_per_mvppd2", "rect_leak", "rect_tau_ns", "rect_start_ns", "replica_idle_v", "replica_tau_ns", "ladder_offset_mv",
+             "ladder_slope_mv", "thr_mid_model_pct", "store_mid_v", "store_gain", "follower_slew_v_per_us",
+             "follower_tau_ns", "follower_offset_mv", "latch_offset_mv", "latch_decide_ns", "latch_tau_ns", "lsup_delay_ns",
+             "lsdn_delay_ns"]
     lines.append("| Figure | " + " | ".join(CORNERS) + " |")
     lines.append("|---|" + "---|" * len(CORNERS))
     for name in names:
@@ -158,16 +160,16 @@ def document(results):
     lines.append("")
 
     lines.append("### Threshold against trim code\n")
-    lines.append("Held THR minus the held quiet ENV in mV, and as a share of the fitted 100 mVppd step.\n")
+    lines.append("Held THR minus the held quiet ENV in mV, and as a share of the 100 mVppd step at the follower inputs.\n")
     lines.append("| Trim | " + " | ".join(CORNERS) + " |")
     lines.append("|---|" + "---|" * len(CORNERS))
     for code in range(16):
         cells = []
         for corner in CORNERS:
             trims = dict(results[corner].get("trims", []))
-            step = results[corner]["figures"].get("rect_gain_mv_per_mvppd2")
+            step = results[corner]["figures"].get("step_100_envz_mv")
             if code in trims and step is not None:
-                share = 100 * trims[code] / (float(step) * 1e4)
+                share = 100 * trims[code] / float(step)
                 cells.append(f"{trims[code]:.1f} ({share:.1f}%)")
             else:
                 cells.append("none")
