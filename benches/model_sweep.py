@@ -15,29 +15,54 @@ COMMAND = "make model-sweeps"
 
 AMPLITUDE = re.compile(r"^amplitude_mvppd = (\S+) det = (\d) margin_mv = (\S+)$", re.M)
 TRIM = re.compile(r"^trim = (\d+) thr_mv = (\S+)$", re.M)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 INTRODUCTION = """# Chain model
 
 The chain model is a real-number SystemVerilog description of the Wacten signal path (model/), run with the sequencer RTL (rtl/wk_seq.sv) under Verilator. Each analog block is a module that follows its equation, and every value that sets a figure is a plusarg fitted from transistor runs of the blocks at the same corner, so the model carries no numbers of its own.
 
+Every wake zeroes the chain before it measures. From c0, ZERO shorts both gate pairs and CLAMP holds both follower inputs at the mid level. CLAMP falls at c4, ZERO at c5 and TRACK at c11, so the hold opens 60 ns after the short. Each follower input then sits at the mid level plus k times the change of its rectifier output since the clamp edge, and the held difference is
+
+```
+env_held - thr_held = k (gain (1 - leak^2) A^2 - (offset + slope code) r)
+```
+
+less the followers' lag, where A is the burst in Vppd, k the storage division and r the share of the replica's step that has arrived at the hold. Levels and drifts that both sides share cancel.
+
 | Module | Behaviour | Parameters |
 |---|---|---|
-| wk_rect_model | ENV settles with one time constant onto idle + gain A^2 while PON is high, A in Vppd, and onto the off level while PON is low | rect_idle_v, rect_gain_v_per_v2, rect_tau_ns, rect_off_v |
-| wk_replica_model | THR settles the same way onto idle + offset + slope times the trim code | ladder_offset_v, ladder_slope_v |
+| wk_rect_model | ENV settles onto the off level while PON is low and onto idle + gain (leak A)^2 while ZERO is high, both with the start time constant. Once ZERO falls, it settles onto idle + residue + gain A^2 with the rectifier's time constant. | rect_off_v, rect_start_ns, rect_idle_v, rect_leak, rect_gain_v_per_v2, rect_residue_v, rect_tau_ns |
+| wk_replica_model | THR settles onto its own zero-phase level while ZERO is high. Once ZERO falls, the gates' share g of the ladder's differential approaches 1 with the gate time constant, and THR settles onto the zero-phase level + residue + (offset + slope code) g^2 with the rectifier's time constant. | replica_idle_v, replica_tau_ns, ladder_offset_v, ladder_slope_v, and the rectifier's residue and time constants |
+| wk_store_model | the output is the mid level while CLAMP is high, and the mid level + k (input - input at the clamp edge) once CLAMP falls | store_mid_v, store_gain |
 | wk_follower_model | the held node moves toward its input plus the offset with a time constant, limited to the slew rate, while TRACK and PON are high, and holds while TRACK is low | follower_slew_v_per_ns, follower_tau_ns, follower_offset_v, follower_start_v |
 | wk_latch_model | on STROBE rising, the sign of ENV minus THR minus the offset appears after the decision time at 1 mV plus tau ln(1 mV / overdrive) | latch_offset_v, latch_decide_ns, latch_tau_ns |
-| wk_shift_model | transport delay of each level shifter | lsup_delay_ns, lsdn_delay_ns |
+| wk_shift_model | transport delay of each level shifter, PON, TRACK, STROBE, ZERO and CLAMP up and the decision down | lsup_delay_ns, lsdn_delay_ns |
 | wacten_model | the top, with the IP's logic pins and the input amplitude in mVppd | |
 
 ## Fits
 
-The command bench `model` simulates short block decks at each corner (benches/model_rect.sp, model_follower.sp and model_latch.sp) with the drawn wk_bias, wk_ota and wk_hold extracted and the other blocks from their schematics, and fits the parameters with measure/model_fit.py. The rectifier's idle level and gain come from ENV at the hold instant, 60 ns after PON rises, at 0, 30 and 100 mVppd, and its time constant from the 63% point of the 100 mVppd trace. The ladder line comes from THR minus the quiet ENV at the hold for trim codes 1000, 0000 and 1111. The follower's slew, time constant and offset come from 0.8 V steps up and down, and the latch's offset, decision time and regeneration time constant from its decision times at +1, -1, +10 and -10 mV.
+The command bench `model` simulates short block decks at each corner (benches/model_rect.sp, model_follower.sp and model_latch.sp) with the drawn blocks extracted and the others from their schematics, and fits the parameters with measure/model_fit.py. The rectifier deck parks the blocks for 2.5 us and then runs three wakes at trim 1000, 0000 and 1111 with the sequencer's timing. Its levels are read at the end of the zero phase (1 ns before the short opens, 50 ns after PON rises) and at the hold (110 ns after PON rises), in the first wake after the park.
 
-The bench then runs the model and one transistor wake deck (benches/model_wake.sp, the power-up, the park and two wakes of the chain deck at 100 and then 30 mVppd) and compares them. wake_err_pct is the larger difference in the time from EN rising to VALID rising, in percent of the transistors' time. margin_err_pct is the larger difference in held ENV minus THR, 4 ns after TRACK falls, in percent of the transistors' 100 mVppd step from the rectifier deck.
+| Parameter | Taken from |
+|---|---|
+| rect_idle_v, rect_residue_v | the quiet ENV at the end of the zero phase, and its change from there to the hold |
+| rect_gain_v_per_v2 | the change of ENV at 30 and 100 mVppd over the residue, against A^2, with the zero-phase level's own square law added back |
+| rect_leak | the square root of the zero-phase level's square law over the whole one |
+| rect_tau_ns | the 63% point of the 100 mVppd ENV minus the quiet ENV after the short opens |
+| rect_start_ns | the 63% point of the quiet ENV from its off level to its zero-phase level, from 10% of the PON edge |
+| replica_idle_v | THR at the end of the zero phase, averaged over the three wakes |
+| replica_tau_ns | the ratio of THR minus the quiet ENV at the hold to the same halfway there, at trim 1000, matched to the model's own gate and rectifier response |
+| ladder_offset_v, ladder_slope_v | a line through the change of THR minus the quiet ENV at the three codes |
+| store_mid_v | ENVZ 1 ns before the clamps open, 40 ns after PON rises |
+| store_gain | the change of ENVZ over the change of ENV at 100 mVppd, from the end of the zero phase to the hold |
+
+The gain, residue and ladder line are the final values of steps that are still settling at the hold, so that the model, which approaches them with the fitted time constants, meets the deck's levels at the hold. The follower's slew, time constant and offset come from 0.8 V steps up and down, and the latch's offset, decision time and regeneration time constant from its decision times at +1, -1, +10 and -10 mV.
+
+The bench then runs the model and one transistor wake deck (benches/model_wake.sp, the power-up, the park and two wakes of the chain deck at 100 and then 30 mVppd) and compares them. wake_err_pct is the larger difference in the time from EN rising to VALID rising, in percent of the transistors' time. margin_err_pct is the larger difference in held ENV minus THR, 4 ns after TRACK falls, in percent of step_100_env_mv, the transistors' 100 mVppd step of ENV in the rectifier deck (its change from the end of the zero phase to the hold against the quiet one). step_100_envz_mv is that step times k, as the follower inputs see it.
 
 ## Sweeps
 
-The sweeps below are written by `{command}`, which runs the model bench at each corner and then the model alone (model/tb/sweep_tb.sv) with that corner's fitted parameters. Every wake starts after the park, with the trim at 1000 for the amplitude sweep and with no input for the trim sweep. The figures are model figures, fitted from extracted wk_bias, wk_ota and wk_hold and schematic other blocks.
+The sweeps below are written by `{command}`, which runs the model bench at each corner and then the model alone (model/tb/sweep_tb.sv) with that corner's fitted parameters. Every wake starts after the park, with the trim at 1000 for the amplitude sweep and with no input for the trim sweep. The figures are model figures, fitted from the extracted drawn blocks and the schematics of the others.
 """
 
 
@@ -58,7 +83,13 @@ def build():
 def corner_sweep(corner, binary):
     """Runs the model bench at one corner, then the model's sweeps with the parameters it fitted."""
     run(["signoff", "sim", CONFIG, "model", "--corner", corner], FOLDER / f"{corner}.bench.log")
-    plusargs = ROOT / f"build/signoff/wacten.sim.model/spec/model/{corner}/model.plusargs"
+    folder = ROOT / f"build/signoff/wacten.sim.model/spec/model/{corner}"
+    plusargs = folder / "model.plusargs"
+
+    # signoff's summary line shortens a long list of figures, and the bench's own log holds them all
+    (FOLDER / f"{corner}.figures.log").unlink(missing_ok=True)
+    if (folder / "command.log").is_file():
+        (FOLDER / f"{corner}.figures.log").write_text((folder / "command.log").read_text())
     sweep_log = FOLDER / f"{corner}.sweep.log"
     (FOLDER / f"{corner}.plusargs").unlink(missing_ok=True)
     sweep_log.unlink(missing_ok=True)
@@ -79,6 +110,8 @@ def collect(corner):
     text = bench_log.read_text()
     header = re.search(rf"^model {corner}: (.*)$", text, re.M)
     figures = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", header.group(1))) if header else {}
+    if figures and (FOLDER / f"{corner}.figures.log").is_file():
+        figures.update(FIGURE.findall((FOLDER / f"{corner}.figures.log").read_text()))
     missed = re.findall(r"^row (\w+), missed.*$", text, re.M)
     result = {"figures": figures, "missed": missed, "failure": None}
     if "wake_err_pct" not in figures:
