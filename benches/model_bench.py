@@ -163,7 +163,7 @@ def main():
         emit("replica_tau_ns", parameters["replica_tau_ns"])
         emit("ladder_offset_mv", parameters["ladder_offset_v"] * 1e3)
         emit("ladder_slope_mv", parameters["ladder_slope_v"] * 1e3)
-        midscale = parameters["ladder_offset_v"] + MIDSCALE * parameters["ladder_slope_v"] - parameters["rect_residue_v"]
+        midscale = parameters["ladder_offset_v"] + MIDSCALE * parameters["ladder_slope_v"]
         emit("thr_mid_model_pct", 100 * midscale / step)
         emit("store_mid_v", parameters["store_mid_v"])
         emit("store_gain", parameters["store_gain"])
