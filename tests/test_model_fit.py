@@ -216,17 +216,21 @@ def test_store_garbled_trace_fails():
         model_fit.store(time, pon, source, stored, HIGH)
 
 
-def follower_record(slew, tau, offset):
-    """Steps from 1.4 to 2.2 V at 20 ns and back at 80 ns, slew-limited, then settling with tau."""
+def follower_record(slew, tau, offset, falling=None):
+    """Steps from 1.4 to 2.2 V at 20 ns and back at 80 ns, slew-limited, then settling with tau.
+
+    falling gives the second edge its own slew and tau.
+    """
     time = np.arange(0, 140e-9, 20e-12)
     source = np.where((time >= 20e-9) & (time < 80e-9), 2.2, 1.4)
     held = np.empty_like(time)
     held[0] = 1.4 + offset
     for index in range(1, time.size):
         dt = time[index] - time[index - 1]
+        rate, constant = falling if falling and time[index] >= 80e-9 else (slew, tau)
         target = source[index] + offset
-        step = (target - held[index - 1]) * (1 - math.exp(-dt / tau))
-        held[index] = held[index - 1] + float(np.clip(step, -slew * dt, slew * dt))
+        step = (target - held[index - 1]) * (1 - math.exp(-dt / constant))
+        held[index] = held[index - 1] + float(np.clip(step, -rate * dt, rate * dt))
     return time, source, held
 
 
@@ -244,6 +248,14 @@ def test_follower_slower_edge_and_sign():
     assert result["follower_slew_v_per_ns"] == pytest.approx(0.1, rel=0.02)
     assert result["follower_tau_ns"] == pytest.approx(2.0, rel=0.05)
     assert result["follower_offset_v"] == pytest.approx(1e-3, abs=0.05e-3)
+
+
+def test_follower_worse_edge_in_either_order():
+    for rising, falling in (((50e6, 2e-9), (100e6, 4e-9)), ((100e6, 4e-9), (50e6, 2e-9))):
+        time, source, held = follower_record(*rising, offset=0.0, falling=falling)
+        result = model_fit.follower(time, source, held, (20e-9, 80e-9))
+        assert result["follower_slew_v_per_ns"] == pytest.approx(0.05, rel=0.02)
+        assert result["follower_tau_ns"] == pytest.approx(4.0, rel=0.05)
 
 
 def test_follower_that_never_moves_fails():
