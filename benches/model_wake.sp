@@ -6,7 +6,7 @@ Wacten model check, power-up and park, then wakes at 100 and 30 mVppd
 .include benches/fixture.inc
 
 * the first two wakes of the chain deck, on the same schedule
-.param w1=2768n
+.param w1=1168n
 .param ew=170n
 .param w2={w1+ew+300n}
 VEN en_src 0 PWL(0 0
@@ -19,12 +19,12 @@ VAMP amp 0 PWL(0 0
 + {w2-lead} 0 {w2-lead+1n} {weak} {w2+tail} {weak} {w2+tail+1n} 0)
 
 * clock through reset and the park, then around the second wake only
-VCLK1 clk_1 0 PULSE(0 {vddd} 4.5n 1n 1n 4n 10n 293)
+VCLK1 clk_1 0 PULSE(0 {vddd} 4.5n 1n 1n 4n 10n 133)
 VCLK2 clk_src clk_1 PULSE(0 {vddd} {w2-13.5n} 1n 1n 4n 10n 22)
 
 .control
 save v(en) v(valid) v(det) v(track) v(zero) v(amp) v(xdut.env) v(xdut.thr) v(xdut.env_z) v(xdut.thr_z) v(xdut.env_held) v(xdut.thr_held)
-tran 0.1n 3460n 0 20n uic
+tran 0.1n 1860n 0 20n uic
 let en = v(en)
 let valid = v(valid)
 let det = v(det)

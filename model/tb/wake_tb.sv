@@ -6,13 +6,13 @@ module wake_tb;
 
     // same schedule as the transistor wake deck
     localparam real RELEASE_NS = 175.5;
-    localparam real WAKE1_NS   = 2768.0;
+    localparam real WAKE1_NS   = 1168.0;
     localparam real ENABLE_NS  = 170.0;
     localparam real WAKE2_NS   = WAKE1_NS + ENABLE_NS + 300.0;
     localparam real LEAD_NS    = 30.0;
     localparam real TAIL_NS    = 130.0;
-    localparam real RECORD_NS  = 2600.0;
-    localparam real END_NS     = 3460.0;
+    localparam real RECORD_NS  = 1000.0;
+    localparam real END_NS     = 1860.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
