@@ -140,14 +140,11 @@ Third review
        on, main minus replica gate common mode at c6 is 1.85 mV at fast and 7.67 mV at slow, which the
        rectifier turns into 0.6 to 3 steps of ENV.
      - serious
-     - Open after three recorded attempts. A VIN park of 16 series copies of the driver's level shift
-       met gate_common_mode at typical on the schematic, but on the drawn core it left the 30 mVppd wake
-       0.6 mV under the threshold at typical and was taken out. A longer track window (180 ns, scratch
-       runs) still left VCN 3.5 to 6.4 mV off and the gate common mode 0.10 to 0.36 mV. The drawn bias
-       generator's switch tracks ran beside its bias lines and VG loop nodes, and it now has VSS shields
-       between them. On the drawn core VG is 3 to 13 mV off at the hold, and the 30 mVppd wake asserts
-       at slow.
-     - bias: gate_common_mode; chain: gate_cm_diff_mv and vg_err_mv at the hold of every wake
+     - Three recorded attempts inside the duty-cycled VG scheme (a VIN park of 16 series copies of the
+       driver's level shift, a 180 ns track window, shields between the drawn bias generator's switch
+       tracks and its VG loop) left VG 3 to 13 mV off at the hold and the 30 mVppd wake asserted at slow.
+       The scheme was replaced: see R22 and R23.
+     - bias: gate_common_mode; chain: gate_cm_move_mv and vg_move_mv of every wake
    * - R14
      - By hand, sigma of ENV minus THR is 21.6 mV at typical (steering sink 13.7, squaring pairs 13.0,
        ladder sources 6.9, follower mirrors 7.5, latch 1.9), 2.2 sigma at fast for the 30 mVppd case.
@@ -156,18 +153,17 @@ Third review
        5.6 mV before, 1.1 to 1.2 mV after). A steering sink of 16 instances, 640 um2, loaded VBN so much
        that detection failed at typical. Eighteen sink units on a gate line of their own, parked while
        asleep, cut the offset sigma to 4.2, 6.9 and 4.9% of the step, but moved the threshold at slow
-       until the 30 mVppd wake asserted, and were taken out until VG is still at c6. The ladder's
-       current sources are unchanged.
+       until the 30 mVppd wake asserted, and were taken out. The zero phase (R22) now removes the static
+       offsets of the pairs, sinks, R_D and ladder sources, and leaves the followers, the latch and the
+       switch residues.
      - offset: offset_sigma over 10 samples at every corner; ota_dc: offset_mv with samples
    * - R15
      - VG is set by a single 2.5 um2 sink, and R_D's corner spread acts against a fixed current, so ENV
        idles at 1.00 V at slow and spreads from 1.25 to 2.17 V over 10 samples at typical, below the
        followers' 1.4 V floor in low samples.
      - serious
-     - Open. A VG reference of 16 copies of the driver's sense device and sink cut the spread at
-       typical to 1.55 to 1.92 V, but it was tried only with the arrayed sink of R14 and went back with
-       it. Most of the spread comes from the VG driver's own devices, and the low slow level is VG still
-       moving at c6 (R13). A loop that holds a replica's ENV at a target is not built.
+     - Replaced by R24. The followers now take a common mid level plus the change of ENV, so ENV's
+       idle level only has to stay inside the rectifier's own range.
      - rect: env_idle_level and env_max_level over 10 samples at every corner
    * - R16
      - About 1,400 um2 of PMOS gate drags VBP to VDDA as it ramps, and only a 45 nA keep-alive pulls it
@@ -200,13 +196,14 @@ Third review
        midscale and the replica network on its taps, in an AC pass of its own. Its margin at slow fell
        from 59.8 to 44.6 degrees with the true load, and a lower impedance at the pass device's gate
        brought it back to 64.3 degrees.
-     - vg_loop: vg_loop_phase_margin on the drawn bias generator, opened at its sense devices, at
-       every corner
+     - the VG driver was removed with R23, and with it the vg_loop bench; VG is now a diode-connected
+       element on a capacitor, with no loop
    * - R20
      - SCALE = 0.98 in the ladder's generator corrected a settling shortfall that the plate change had
        removed.
      - moderate
-     - SCALE is removed. Midscale still reads about 59% at typical because VG moves at c6 (R13).
+     - SCALE is removed. With the zero phase the codes run from 9% to 67% of the step, and the ladder
+       bench judges each code against the step of its own wake.
      - ladder: threshold_midscale at every corner
    * - R21
      - One chain run took 9.3 CPU minutes against the 150 s of R9.

@@ -13,6 +13,15 @@ class Device:
     nets: list
     params: dict = field(default_factory=dict)
 
+    def terminals(self, kind, body):
+        """Drain, gate and source of a MOS device placed in a group of the given kind tied to body."""
+        if MOS.get(self.model) != kind:
+            raise RuntimeError(f"{self.name} is {self.model}, placed in a {kind} group")
+        drain, gate, source, bulk = self.nets
+        if bulk != body:
+            raise RuntimeError(f"{self.name} has its body on {bulk}, placed in a group tied to {body}")
+        return drain, gate, source
+
     def size(self, key):
         value = self.params[key].lower()
         return float(value[:-1]) if value.endswith("u") else float(value) * 1e6

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, "layout")
 from draw import Block, Group, Shield, draw_shields, draw_trunks, mim, trunks, write
-from netlist import MOS, flatten
+from netlist import flatten
 
 SOURCES = ["spice/wk_bias.spice"]
 
@@ -99,11 +99,7 @@ def group(kind, x0, y0, rows, body):
         parts = []
         for name in names:
             device = by_name[name]
-            if MOS[device.model] != kind:
-                raise RuntimeError(f"{name} is {device.model}, placed in a {kind} group")
-            drain, gate, source, bulk = device.nets
-            if bulk != body:
-                raise RuntimeError(f"{name} has its body on {bulk}, placed in a group tied to {body}")
+            drain, gate, source = device.terminals(kind, body)
             fingers = int(device.params.get("ng", "1"))
             for _ in range(fingers):
                 parts.append((drain, gate, source, round(device.size("w") / fingers, 3), device.size("l")))

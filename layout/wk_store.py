@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, "layout")
 from draw import TRUNK_PITCH, Block, Group, draw_trunks, rppd, trunks, write
-from netlist import MOS, flatten
+from netlist import flatten
 
 SOURCES = ["spice/wk_store.spice"]
 
@@ -46,11 +46,7 @@ block = Block("wk_store")
 
 def parts(name, kind, body):
     device = by_name[name]
-    if MOS[device.model] != kind:
-        raise RuntimeError(f"{name} is {device.model}, placed in a {kind} group")
-    drain, gate, source, bulk = device.nets
-    if bulk != body:
-        raise RuntimeError(f"{name} has its body on {bulk}, placed in a group tied to {body}")
+    drain, gate, source = device.terminals(kind, body)
     count = math.ceil(device.size("w") / WIDEST)
     return [(drain, gate, source, round(device.size("w") / count, 3), device.size("l"))] * count
 
