@@ -225,8 +225,8 @@ Third review
        clamped to a mid level through 0.5 pF storage capacitors (wk_store). The clamps open at c4, the
        shorts at c5, and the hold is at c11, so the latch compares the change of ENV with the change of
        THR and nothing static between main and replica reaches it. Held ENV minus THR at 30 mVppd now
-       has a sigma of 5.0, 7.6 and 5.8 mV over 10 samples at typical, slow and fast (chain runs on the
-       schematic store, before the whole sign-off run).
+       has a mean of -40.9, -68.5 and -23.8 mV and a sigma of 5.0, 6.1 and 4.4 mV over 10 samples at
+       typical, slow and fast, and every sample decides right (whole CI run on c0d109b, drawn core).
      - chain: detect_30_mismatch and detect_100_mismatch at every corner; offset: offset_sigma
    * - R23
      - VG is handed from the park to a 41 uA driver at VGEN and is still 1.5 to 13 mV off and moving

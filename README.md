@@ -63,61 +63,71 @@ PON and STROBE fall at c13, and VGEN one cycle later. VALID follows EN by 130 to
 
 ## Results
 
-The rows below are those of signoff/wacten.toml and the limits file it includes. The figure cells are filled from a whole `bash .ci/run` in a clean clone, with the commit it ran on. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs), and mismatch rows use fixed seeds at each corner. signoff labels a row "schematic" when any block of its testbench is simulated from its schematic, "extracted" when every block is drawn, and "model" for the chain model.
+The rows below are those of signoff/wacten.toml and the limits file it includes. Every figure comes from the whole `bash .ci/run` in a clean clone of commit c0d109b with an empty HOME (2026-12-26), in which the drawn wk_bias, wk_ota, wk_hold and wk_store are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. The run exited 2: every row that failed stands in signoff/pending, and wk_bias, wk_hold, wk_ota and wk_store ended SIGNOFF PASS, but wacten ended SIGNOFF FAIL on its planted faults, because the ladder fault was then judged by model_margin_agreement, which the design already misses at fast. The commits after c0d109b move that fault to threshold_midscale, which it takes from 39.5, 43.2 and 34.9% to 56.4, 56.1 and 56.5% of the step at typical, slow and fast (`signoff sim -j 3 signoff/wacten.toml ladder --corner typical,slow,fast --samples 0` on a patched copy of d21c520), change only documents and pending otherwise, and leave every GDS identical (layout scripts refactored, compared with KLayout's layout diff). The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs), and mismatch rows use fixed seeds at each corner. signoff labels a row "schematic" when any block of its testbench is simulated from its schematic, "configured" when every block of it is drawn and extracted (or is logic). The model_* rows compare the real-number chain model with a transistor wake, and carry the label of the transistor netlists.
 
 | Row | Limit | Judged at | Typical | Slow | Fast | Netlists |
 |---|---|---|---|---|---|---|
-| detect_100_typical | asserted | typical | | | | |
-| detect_30_typical | low | typical | | | | |
-| detect_100 | asserted | every corner | | | | |
-| detect_30 | low | every corner | | | | |
-| detect_100_mismatch | asserted in every sample | 10 samples a corner | | | | |
-| detect_30_mismatch | low in every sample | 10 samples a corner | | | | |
-| rectifier_step | 120 mV or more | every corner | | | | |
-| wake_up | 250 ns or less | every corner | | | | |
-| wake_up_slow_stretch | 100 ns or less (stretch) | slow | | | | |
-| start_up_100 | asserted | every corner | | | | |
-| start_up_30 | low | every corner | | | | |
-| follower_error | 5 mV or less | slow | | | | |
-| phase_margin | 55 degrees or more | every corner | | | | |
-| active_current | 1200 uA or less | typical | | | | |
-| power_down_current | 1 uA or less | fast | | | | |
-| model_wake_up | 15% or less | every corner | | | | |
-| detect_60_trimmed_stretch | asserted (stretch) | 5 samples at typical | | | | |
-| sequencer_bench | no failure | typical | | | | |
-| sequencer_reset | no unknown output | typical | | | | |
-| sequencer_route | no violation | typical | | | | |
-| sequencer_setup_slack | 0 ns or more | typical | | | | |
-| sequencer_hold_slack | 0 ns or more | typical | | | | |
+| detect_100_typical | asserted | typical | 1 |  |  | schematic |
+| detect_30_typical | low | typical | 0 |  |  | schematic |
+| detect_100 | asserted | every corner | 1 | 1 | 1 | schematic |
+| detect_30 | low | every corner | 0 | 0 | 0 | schematic |
+| detect_100_mismatch | asserted in every sample | 10 samples a corner | 1 in 10 samples | 1 in 10 samples | 1 in 10 samples | schematic |
+| detect_30_mismatch | low in every sample | 10 samples a corner | 0 in 10 samples | 0 in 10 samples | 0 in 10 samples | schematic |
+| rectifier_step | 120 mV or more | every corner | 213 | 316 | 146 | schematic |
+| wake_up | 250 ns or less | every corner | 138 | 138 | 138 | schematic |
+| wake_up_slow_stretch | 100 ns or less (stretch) | slow |  | 138 |  | schematic |
+| start_up_100 | asserted | every corner | 1 | 1 | 1 | schematic |
+| start_up_30 | low | every corner | 0 | 0 | 0 | schematic |
+| follower_error | 5 mV or less | slow |  | 0.53 |  | configured |
+| phase_margin | 55 degrees or more | every corner | 66.6 | 69.2 | 61.7 | configured |
+| active_current | 1200 uA or less | typical | 701 |  |  | schematic |
+| power_down_current | 1 uA or less | fast |  |  | 0.548 | schematic |
+| model_wake_up | 15% or less | every corner | 0.0899 | 0.206 | 0.0625 | schematic |
+| detect_60_trimmed_stretch | asserted (stretch) | 5 samples at typical | 1 in 5 samples |  |  | schematic |
+| sequencer_bench | no failure | typical | 0 |  |  | configured |
+| sequencer_reset | no unknown output | typical | 0 |  |  | configured |
+| sequencer_route | no violation | typical | 0 |  |  | configured |
+| sequencer_setup_slack | 0 ns or more | typical | 2.26 |  |  | configured |
+| sequencer_hold_slack | 0 ns or more | typical | 0.106 |  |  | configured |
+
+Held ENV minus THR, 4 ns after TRACK falls, read from the same run's chain records by measure/wakeup.py (the worst wake of each kind in each run; drawn core, the other blocks schematic):
+
+| Corner | 100 mVppd, nominal | 100 mVppd, mean and sigma over 10 samples | 30 mVppd, nominal | 30 mVppd, mean and sigma over 10 samples | 30 mVppd margin in sigma |
+|---|---|---|---|---|---|
+| typical | +81.6 mV | +80.6, 5.2 mV | -41.0 mV | -40.9, 5.0 mV | 8.1 |
+| slow | +119.9 mV | +117.7, 5.0 mV | -68.9 mV | -68.5, 6.1 mV | 11.2 |
+| fast | +56.5 mV | +56.2, 4.1 mV | -23.7 mV | -23.8, 4.4 mV | 5.5 |
+
+The worst samples hold +71.3, +106.4 and +49.4 mV at 100 mVppd and -34.9, -61.3 and -18.9 mV at 30 mVppd at typical, slow and fast. The specification leaves room for 8 mV sigma of offset, and the sigma of the held difference is 4.1 to 6.1 mV.
 
 The project's own rows hold the budgets of the architecture and the cases of the design review.
 
 | Row | Limit | Judged at | Typical | Slow | Fast | Netlists |
 |---|---|---|---|---|---|---|
-| bias_settling | 1 mV or less | every corner | | | | |
-| gate_common_mode | 0.1 mV or less | every corner | | | | |
-| rectifier_headroom | 2.3 V or less | slow | | | | |
-| rectifier_floor | 0.55 V or more | 10 samples a corner | | | | |
-| rectifier_ceiling | 2.5 V or less | 10 samples a corner | | | | |
-| env_idle_level | 1.45 V or more | 10 samples a corner | | | | |
-| env_max_level | 2.2 V or less | 10 samples a corner | | | | |
-| offset_sigma | 6.7% or less | 10 samples a corner | | | | |
-| threshold_midscale | 32 to 48% | every corner | | | | |
-| threshold_span_low | 20% or less | every corner | | | | |
-| threshold_span_high | 60% or more | every corner | | | | |
-| threshold_monotonic | yes | every corner | | | | |
-| overload_vg | 1 mV or less | every corner | | | | |
-| overload_detect_1000 | asserted | every corner | | | | |
-| overload_detect_30 | low | every corner | | | | |
-| up_shifter_delay | 3 ns or less | every corner | | | | |
-| up_shifter_high_supply | switches | slow, VDDA 3.6 V | | | | |
-| up_shifter_high_supply_delay | 3 ns or less | slow, VDDA 3.6 V | | | | |
-| latch_decision | 3 ns or less | every corner | | | | |
-| latch_sign | both signs right | every corner | | | | |
-| down_shifter_delay | 3 ns or less | every corner | | | | |
-| sequencer_logic | no failure | typical | | | | |
-| model_margin_agreement | 10% of the step or less | every corner | | | | |
-| model_detect_100 | asserted | every corner | | | | |
+| bias_settling | 1 mV or less | every corner | 16.6 | 50.4 | 26.1 | schematic |
+| gate_common_mode | 0.1 mV or less | every corner | 0.219 | 0.166 | 0.268 | schematic |
+| rectifier_headroom | 2.3 V or less | slow |  | 2.00 |  | schematic |
+| rectifier_floor | 0.55 V or more | 10 samples a corner | 1.54 to 1.62 over 10 samples | 1.61 to 1.70 over 10 samples | 1.45 to 1.52 over 10 samples | schematic |
+| rectifier_ceiling | 2.5 V or less | 10 samples a corner | 1.79 to 1.86 over 10 samples | 1.95 to 2.03 over 10 samples | 1.65 to 1.70 over 10 samples | schematic |
+| env_idle_level | 1.45 V or more | 10 samples a corner | 1.66 to 1.80 over 10 samples | 1.51 to 1.63 over 10 samples | 1.83 to 1.97 over 10 samples | schematic |
+| env_max_level | 2.2 V or less | 10 samples a corner | 1.84 to 1.98 over 10 samples | 1.74 to 1.87 over 10 samples | 1.96 to 2.11 over 10 samples | schematic |
+| offset_sigma | 6.7% or less | 10 samples a corner | sigma 4.68 over 10 samples | sigma 4.30 over 10 samples | sigma 4.66 over 10 samples | schematic |
+| threshold_midscale | 32 to 48% | every corner | 39.5 | 43.2 | 34.9 | schematic |
+| threshold_span_low | 20% or less | every corner | 8.84 | 10.1 | 7.10 | schematic |
+| threshold_span_high | 60% or more | every corner | 66.8 | 69.2 | 61.4 | schematic |
+| threshold_monotonic | yes | every corner | 1 | 1 | 1 | schematic |
+| overload_vg | 1 mV or less | every corner | 0.147 | 0.197 | 0.28 | schematic |
+| overload_detect_1000 | asserted | every corner | 1 | 1 | 1 | schematic |
+| overload_detect_30 | low | every corner | 0 | 0 | 0 | schematic |
+| up_shifter_delay | 3 ns or less | every corner | 1.74 | 2.42 | 1.50 | schematic |
+| up_shifter_high_supply | switches | slow, VDDA 3.6 V |  | 1 |  | schematic |
+| up_shifter_high_supply_delay | 3 ns or less | slow, VDDA 3.6 V |  | 2.40 |  | schematic |
+| latch_decision | 3 ns or less | every corner | 1.86 | 1.83 | 1.94 | schematic |
+| latch_sign | both signs right | every corner | 1 | 1 | 1 | schematic |
+| down_shifter_delay | 3 ns or less | every corner | 0.637 | 1.12 | 0.473 | schematic |
+| sequencer_logic | no failure | typical | 0 |  |  | configured |
+| model_margin_agreement | 10% of the step or less | every corner | 9.28 | 6.47 | 11.1 | schematic |
+| model_detect_100 | asserted | every corner | 1 | 1 | 1 | schematic |
 
 The bias and gate common-mode rows judge each line's change from the end of the zero phase to the hold, and the threshold rows judge THR's change at each code against its own wake's ENV step. env_idle_level and env_max_level judge the follower inputs, and rectifier_floor and rectifier_ceiling judge ENV against the rectifier's own devices. The largest input the IP takes is 1 Vppd. overload_detect_1000 judges the wake at that input, and overload_vg and overload_detect_30 the 30 mVppd wake that follows it after a 300 ns sleep. wk_store is also judged alone by signoff/wk_store.toml (clamp_match and the rule counts).
 
@@ -159,6 +169,8 @@ Every deck that holds the whole top includes benches/fixture.inc, which sets `.o
 
 The clock reaches only the cosimulated sequencer's bridge, so it is fed through 50 ohm with 1 ns edges and no kit buffer. The chain clocks the sequencer only through the park and around each wake, and gives the transient a 100 ns maximum step, because the sleeps carry no edges. A clock made in the logic domain would be cheaper, but the Icarus shim cannot step back when the analog solver rejects a step after a clock event, and the time reversal it then reports voids the run.
 
+Run times in the whole CI run on c0d109b, from the start of each run to its last file, with 8 cores shared by every run: chain 3.7 minutes (median of 33, 125 CPU minutes in all), ladder 13.0 (3 runs), model about 8 (3 runs, and 3 more for its planted fault), rect 2.0 (33 runs, 68 in all), overload 2.2, power_up 1.8, bias 1.4, offset 1.2 (30 runs), supply 1.2, latch 0.8, ota_dc 0.2, ota_loop and lsup 0.1. The whole run took 62 minutes and 359 CPU minutes (21468 s user, 94 s system), with a run of the crossings beside it at low priority for its last 25 minutes, against the 150 CPU minutes that a 2-core machine allows (signoff/pending).
+
 ## Drawn blocks
 
 wk_ota, wk_hold, wk_bias and wk_store are placed from the kit's PCells by the KLayout scripts in layout/, which `make layout` runs into build/gds/. wk_bias and wk_store take their devices from their netlists through layout/netlist.py and stop with an error when a device is not placed. Each is judged by a configuration of its own (signoff/wk_ota.toml, wk_hold.toml, wk_bias.toml, wk_store.toml) with DRC, LVS, rows on the extracted block and the project's own count of LU.b and the wide-line spacing rules (measure/layout_rules.py). The whole-chain configuration simulates all four from their extracted netlists (Magic, capacitance only) and every other block from its schematic. The layout fault row_ties_left_out (tests/faults/) leaves out the tie rows between device rows, and the LU.b count catches it. `make image` draws doc/images/wk_ota.png, wk_bias.png and wk_store.png.
@@ -185,6 +197,13 @@ The sequencer is taken from RTL to a routed layout by the stock OpenROAD flow fo
 
 The figures are read from the final layout (6_final.odb). The route violations are the count of the router's own checker on that layout, with the fillers placed before detailed routing. Each corner is timed in an OpenROAD session of its own with only its own Liberty loaded (1.08 V and 125 C at slow, 1.32 V and -40 C at fast), on parasitics extracted by OpenRCX with the platform's rules and scaled by 1.11 at slow and 0.89 at fast. The script stops with an error when a report is missing or cannot be read. The signoff bench seq_flow runs it for the rows sequencer_route, sequencer_setup_slack and sequencer_hold_slack.
 
+| Corner | Liberty | Setup slack (ns) | Hold slack (ns) | Route violations | Cells | Cell area (um²) |
+|---|---|---|---|---|---|---|
+| slow | 1.08 V, 125 °C | 2.258 | 0.327 | 0 | 114 | 2007 |
+| fast | 1.32 V, -40 °C | 2.573 | 0.106 | 0 | 114 | 2007 |
+
+These figures come from the seq_flow bench of the whole CI run on c0d109b.
+
 ## Trim search
 
 The trim bench (benches/trim.py, a command bench) searches TRIM for each mismatch sample in one transient of the whole IP with its sequencer. After supplies from zero and the park, a wake with no burst settles the chain. Each step of the search is then a 60 mVppd wake and a 30 mVppd wake 300 ns later, and the transient is paused after the second one (`stop when time = ...`). At the pause the deck reads both decisions, sets the next code on the TRIM sources ahead of the kit buffers and resumes. The search is a bisection that starts at midscale (1000). A 60 mVppd miss lowers the code, a 30 mVppd detection raises it, and the search ends at the first code where only the 60 mVppd wake asserts DET, or after five steps, which reach every code. The bench prints the following figures.
@@ -196,4 +215,4 @@ The trim bench (benches/trim.py, a command bench) searches TRIM for each mismatc
 | margin_60_mv, margin_30_mv | held ENV minus THR of the two wakes at that code, 4 ns after TRACK falls |
 | steps | codes tried |
 
-The stretch row names no corners, so CI judges it on the 5 samples at typical only. The bench fails, and prints no figure, when ngspice reports an error or a failed measure, when the transient stops short of a step's wakes, or when the record disagrees with the deck's decisions, the TRIM pin levels or the bisection. The codes are not tried in runs of their own, because the cosimulated sequencer cannot be restarted after `reset` in one ngspice process (note wacten-trim-search-restart). Each TRIM source is one PWL with a 1 ns edge after every pause, laid out before the run, and a pause only rewrites the levels still to come, because a source whose corners were replaced at a pause stopped one sample with a timestep too small (note wacten-trim-pin-edges).
+The stretch row names no corners, so CI judges it on the 5 samples at typical only. In the whole CI run on c0d109b (drawn core, the other blocks schematic) every sample missed the 60 mVppd wake at midscale (held -5.0 to -10.2 mV) and kept the 30 mVppd wake low there (-45.3 to -49.5 mV), and the second step found code 0100 in all five, with +8.6 to +16.9 mV held at 60 mVppd and -23.6 to -29.3 mV at 30 mVppd. The bench fails, and prints no figure, when ngspice reports an error or a failed measure, when the transient stops short of a step's wakes, or when the record disagrees with the deck's decisions, the TRIM pin levels or the bisection. The codes are not tried in runs of their own, because the cosimulated sequencer cannot be restarted after `reset` in one ngspice process (note wacten-trim-search-restart). Each TRIM source is one PWL with a 1 ns edge after every pause, laid out before the run, and a pause only rewrites the levels still to come, because a source whose corners were replaced at a pause stopped one sample with a timestep too small (note wacten-trim-pin-edges).

@@ -1,7 +1,5 @@
 # Chain model
 
-The figures in this document were made before the zero phase and do not describe the current design.
-
 The chain model is a real-number SystemVerilog description of the Wacten signal path (model/), run with the sequencer RTL (rtl/wk_seq.sv) under Verilator. Each analog block is a module that follows its equation, and every value that sets a figure is a plusarg fitted from transistor runs of the blocks at the same corner, so the model carries no numbers of its own.
 
 Every wake zeroes the chain before it measures. From c0, ZERO shorts both gate pairs and CLAMP holds both follower inputs at the mid level. CLAMP falls at c4, ZERO at c5 and TRACK at c11, so the hold opens 60 ns after the short. Each follower input then sits at the mid level plus k times the change of its rectifier output since the clamp edge, and the held difference is
@@ -45,7 +43,7 @@ The bench then runs the model and one transistor wake deck (benches/model_wake.s
 
 ## Sweeps
 
-The sweeps below are written by `make model-sweeps`, which runs the model bench at each corner and then the model alone (model/tb/sweep_tb.sv) with that corner's fitted parameters. Every wake starts after the park, with the trim at 1000 for the amplitude sweep and with no input for the trim sweep. The figures are model figures, fitted from the extracted drawn blocks and the schematics of the others.
+The sweeps below are written by `make model-sweeps`, which runs the model bench at each corner and then the model alone (model/tb/sweep_tb.sv) with that corner's fitted parameters. Every wake starts after the park, with the trim at 1000 for the amplitude sweep and with no input for the trim sweep. The figures are model figures, fitted from the extracted drawn blocks and the schematics of the others. They were made before the ladder's codes were widened to 9% to 67% of the step and the park was cut to 96 cycles, so the trim sweep shows the earlier span of 15% to 62%.
 
 ### Model bench at each corner
 
