@@ -172,8 +172,8 @@ Third review
      - serious
      - The shifters' limiters are gated from VSS, so no shifter waits for a bias line. RST_N is held
        low until VDDA and VDDD are valid, and from its release the sequencer holds PON and VGEN high
-       through a park of 258 cycles, so every line settles with its load. The first decision can start
-       2.6 us after valid supplies.
+       through a park, so every line settles with its load. The park was 258 cycles (2.6 us) and is 98
+       (1.0 us) since VG has its own element with a helper for the park (R23).
      - power_up: start_up_100 and start_up_30 at every corner
    * - R17
      - The plates ride on VGEN, which is already high when EN arrives in the park, so they do not fire
