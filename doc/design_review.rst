@@ -7,7 +7,8 @@ fails on the first plan, worked by hand calculation. No limit was eased. Finding
 first review and R10 to R12 from the second. R13 to R21 come from a third review of the chain as first
 built, made by reading its netlists, benches and notes, with two of its figures checked on the rect
 bench. R22 to R26 come from a fourth review of the drawn core over corners and mismatch, after a whole
-sign-off run in a clean clone, and led to the zero phase.
+sign-off run in a clean clone, and led to the zero phase. R27 comes from a simulated wake that starts
+from the steady power-down state.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +266,9 @@ Third review
        pairs, so the release kick is common to both pairs and decays with one time constant. The
        release is 60 ns (four time constants) before the hold.
      - chain: held margins at every corner; offset: offset_sigma
+   * - R27
+     - Leakage lifts both follower outputs to VDDA in a long power-down at 85 C; the next wake misses
+       100 mVppd at fast.
+     - serious
+     - A PONB pull-down holds each follower output at VSS.
+     - sleep: the sleep_detect rows

@@ -42,6 +42,10 @@ for index in range(2):
     row.add("tail", "PON", "ts", 7, 0.45)
 for index in range(3):
     row.add("ms", "PON", "VSS", 10, 0.45)
+
+# the output's pull-down in power-down, alone on PONB
+row = nmos.row(["PONB"], ["OUT", "VSS"])
+row.add("OUT", "PONB", "VSS", 1, 0.45)
 x1, y1 = nmos.plan()
 
 # folding sources, 7 a side in two interleaved rows

@@ -1,10 +1,9 @@
-import os
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, emit, read_table, run_folder, sample
+from measure.waveform import MeasureError, crossings, post, sample
 
 COLUMNS = ("time", "en", "valid", "det", "track", "zero", "amp", "vg", "gate_cm_diff", "margin")
 
@@ -118,19 +117,7 @@ def figures(table, logic_high):
 
 
 def main(record="chain.txt"):
-    try:
-        logic_high = float(os.environ["SIGNOFF_VDDD"])
-    except (KeyError, ValueError):
-        print("error: SIGNOFF_VDDD is not set to a number", file=sys.stderr)
-        return 1
-    try:
-        table = read_table(run_folder() / record, COLUMNS)
-        for name, value in figures(table, logic_high).items():
-            emit(name, value)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post(record, COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -70,3 +71,25 @@ def emit(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} has no finite value")
     print(f"{name} = {value:.6g}")
+
+
+def post(record, columns, figures, check=None):
+    """The body of a bench's post step: the figures of a record in the run folder, printed one a line.
+
+    figures(table, logic_high) returns the figures by name; check(folder), if given, runs first.
+    Returns the exit status: 1 when anything needed is missing or unreadable."""
+    try:
+        logic_high = float(os.environ["SIGNOFF_VDDD"])
+    except (KeyError, ValueError):
+        print("error: SIGNOFF_VDDD is not set to a number", file=sys.stderr)
+        return 1
+    try:
+        folder = run_folder()
+        if check:
+            check(folder)
+        for name, value in figures(read_table(folder / record, columns), logic_high).items():
+            emit(name, value)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

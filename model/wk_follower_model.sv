@@ -10,7 +10,7 @@ module wk_follower_model (
     import wk_model_pkg::*;
 
     real slew, tau_ns, offset, start;
-    real step;
+    real out, step;
 
     initial begin
         slew   = fitted("follower_slew_v_per_ns");
@@ -18,16 +18,21 @@ module wk_follower_model (
         offset = fitted("follower_offset_v");
         start  = fitted("follower_start_v");
         held   = start;
+        out    = 0.0;
     end
 
-    // slew limit on the settling step, frozen while the switch is open
+    // the output slews and settles while powered and is pulled to VSS in power-down;
+    // the hold node follows it while the switch is closed and is frozen while it is open
     always #(STEP_NS) begin
-        if (pon && track) begin
-            step = settle(held, in + offset, tau_ns) - held;
+        if (pon) begin
+            step = settle(out, in + offset, tau_ns) - out;
             if (step > slew * STEP_NS) step = slew * STEP_NS;
             if (step < -slew * STEP_NS) step = -slew * STEP_NS;
-            held = held + step;
-        end
+            out = out + step;
+        end else
+            out = 0.0;
+        if (track)
+            held = out;
     end
 
 endmodule

@@ -103,6 +103,11 @@ XNMB7 mb g ms VSS sg13_hv_nmos w=1u l=4u
 XNMB8 mb g ms VSS sg13_hv_nmos w=1u l=4u
 XNS ms PON VSS VSS sg13_hv_nmos w=30u l=0.45u $ shared, so the mirror stays matched
 
+* output pull-down in power-down
+* the switches above leave OUT between off stacks, whose leakage lifts it to VDDA within milliseconds
+* at 85 C; held at VSS, every wake starts its slew from one level, whatever the sleep's length
+XPD OUT PONB VSS VSS sg13_hv_nmos w=1u l=0.45u $ sinks under 1 nA of leakage at fast, off when powered
+
 * output load with a series zero
 * the mirror pole and the drawn wiring cost about 20 degrees, and a zero near 65 mhz gives them back without a larger capacitor
 XRZ OUT oz VSS rppd w=1u l=22u $ about 5.8 kohm

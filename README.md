@@ -24,8 +24,8 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 | wk_ladder | rppd string on VG with a push and a pull current, 16 tap pairs from 9% to 67% of the 100 mVppd step, midscale (1000) at 40% | schematic |
 | wk_vg | VG from a 0.3 uA element on 20 pF to VDDA, and a 50 uA helper at the same density during the park only | schematic |
 | wk_bias | VBN, VBP, VCN, VCP and VCASC from IBIAS, keep-alive diodes in power-down, kick cancellation on VGEN | extracted |
-| wk_store | 0.5 pF storage capacitors from ENV and THR to the follower inputs (ENVZ, THRZ), clamps to a mid level of 0.55 VDDA held on 2 pF | extracted |
-| wk_ota | folded-cascode follower | extracted |
+| wk_store | 0.5 pF storage capacitors from ENV and THR to the follower inputs (ENVZ, THRZ), clamps to a mid level of 0.55 VDDA from a 300 uA divider, held on 2 pF | extracted |
+| wk_ota | folded-cascode follower, its output held at VSS in power-down | extracted |
 | wk_hold | hold switch and cap_cmim hold capacitor | extracted |
 | wk_latch | StrongARM latch with an SR latch | schematic |
 | wk_lsup, wk_lsdn | level shifters up (seven controls and four TRIM bits) and down (the decision) | schematic |
@@ -37,7 +37,7 @@ The IP's own pins are listed in doc/datasheet.md. The analog top (spice/wacten.s
 
 | Port | Function |
 |---|---|
-| PON | powers the bias lines, rectifiers, ladder, mid-level divider and followers |
+| PON | powers the bias lines, rectifiers, ladder, mid-level divider and followers; while it is low the follower outputs are held at VSS |
 | TRACK | followers track onto the hold capacitors while high |
 | STROBE | latch decides on its rising edge |
 | VGEN | kick cancellation plates of wk_bias, one cycle longer than PON |

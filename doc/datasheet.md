@@ -79,6 +79,8 @@ A wake starts on the first rising clock edge that sees EN high (c0), 0 to 10 ns 
 
 DET and VALID hold until EN falls, and a new rising edge of EN starts a new decision. EN falling in mid-sequence powers the analog part down on the next clock edge and leaves VALID low.
 
+Between wakes the IP may stay powered down for any length of time. In power-down each follower output is held at VSS, so every wake starts its followers from the same level, and the mid level's divider brings the storage clamps' level up from zero within the zero phase. The sleep rows judge a wake that starts from the steady power-down state (the DC operating point with every control low), which a power-down of any length ends in, and the chain rows judge wakes after the park and after sleeps of 300 ns and 20 us.
+
 ## Electrical characteristics
 
 The rows are those of the sign-off configuration (signoff/wacten.toml), and the figure cells come from the whole CI run (`bash .ci/run` in a clean clone of commit c0d109b, 2026-12-26) that the README's results describe, with the drawn wk_bias, wk_ota, wk_hold and wk_store extracted. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The source column gives the label that signoff puts on the row: "schematic" when any block of the testbench is simulated from its schematic, "configured" when every block of it is drawn and extracted (or is logic). The model_* rows compare the real-number chain model with a transistor wake, and carry the label of the transistor netlists.
