@@ -3,10 +3,10 @@ Wacten wake after the steady power-down state, at 100 mVppd and at 30 mVppd
 .include benches/sequencer.inc
 
 * Two copies of the IP, XA at 100 mVppd and XB at 30 mVppd, start from the DC operating point
-* with every control low, the state that a power-down of any length ends in (the follower
-* outputs and hold nodes where the leakage leaves them). XA's latch holds a low decision and
+* with every control low, the state that a long power-down ends in (the follower outputs, hold
+* nodes and mid level where the leakage leaves them). XA's latch holds a low decision and
 * XB's a high one, so that each wake must overturn the decision it starts from.
-* Supplies are steady. One sequencer runs its reset and park, which both copies do not see: the
+* Supplies are steady. One sequencer runs its reset and park, which neither copy sees: the
 * controls reach them through a gate that opens after the park ends, so the copies see every
 * control low until the wake, which then follows the sequencer's own phase table.
 VDDD vddd 0 {vddd}
@@ -68,7 +68,9 @@ RSRCNA srcn_a rxn_a 50
 RSRCPB srcp_b rxp_b 50
 RSRCNB srcn_b rxn_b 50
 
-.options klu
+* Sparse, not KLU: with KLU the operating point of some mismatch samples stops on a singular
+* matrix through gmin and source stepping alike, where Sparse finds it by gmin stepping
+.options sparse
 
 .control
 save v(en) v(valid) v(track_a) v(zero_a) v(amp) v(dout_a) v(dout_b) v(pon_a)

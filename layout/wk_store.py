@@ -163,11 +163,10 @@ y_switch = switches[-1][0].y1
 
 y_resistor = y_divider + 3.5
 resistor_tops = []
-resistor_pitch = max(by_name[name].size("w") for name in RESISTORS) + 1.5
 for index, name in enumerate(RESISTORS):
     device = by_name[name]
     bottom_net, top_net = device.nets[:2]
-    x = block.trunk_x(COLUMN[-1]) + 2.5 + resistor_pitch * index
+    x = block.trunk_x(COLUMN[-1]) + 2.5 + 2.0 * index
     y = y_resistor + 1.0 * index
     rppd(block, x, y, device.size("w"), device.size("l"), bottom_net, top_net, kind=device.model)
     resistor_tops.append(y + device.size("l") + 0.6)

@@ -17,15 +17,14 @@ XPED ENVZ CLAMP ENVZ VDDA sg13_hv_pmos w=4u l=0.45u
 XNTD THRZ CLAMPB THRZ VSS sg13_hv_nmos w=2u l=0.45u
 XPTD THRZ CLAMP THRZ VDDA sg13_hv_pmos w=4u l=0.45u
 
-* mid level, about 0.55 of VDDA and 300 uA while powered
+* mid level, about 0.55 of VDDA and 100 uA while powered
 * Both ends of the divider are switched, so that MID keeps its level on its capacitor through a
-* short sleep and the clamps only top it up. A long power-down leaves MID at zero, so the divider
-* is stiff enough (about 3 kohm) to bring it within about 6% of its level by the clamps' release
-* at slow. It only has to sit inside the followers' input range, since both clamps take the same level.
-XMS ms PONB VDDA VDDA sg13_hv_pmos w=60u l=0.45u $ 1 um for 5 uA, a small part of the divider
-XRT ms MID VSS rhigh w=1.5u l=5.2u $ three times the width of a 100 uA divider, the same ratio
-XRB MID mb VSS rhigh w=1.5u l=6.4u
-XMN mb PON VSS VSS sg13_hv_nmos w=30u l=0.45u
+* sleep and the clamps only top it up. It only has to sit inside the followers' input range,
+* since both clamps take the same level.
+XMS ms PONB VDDA VDDA sg13_hv_pmos w=20u l=0.45u
+XRT ms MID VSS rhigh w=0.5u l=5.2u
+XRB MID mb VSS rhigh w=0.5u l=6.4u
+XMN mb PON VSS VSS sg13_hv_nmos w=10u l=0.45u
 XCM MID VSS cap_cmim w=36.5u l=36.5u $ 2 pF
 
 Cw_envz ENVZ VSS 5f
