@@ -24,7 +24,7 @@ The input is AC-coupled onto a PMOS squaring pair in weak inversion, whose curre
 | wk_ladder | rppd string on VG with a push and a pull current, 16 tap pairs from 9% to 67% of the 100 mVppd step, midscale (1000) at 40% | schematic |
 | wk_vg | VG from a 0.3 uA element on 20 pF to VDDA, and a 50 uA helper at the same density during the park only | schematic |
 | wk_bias | VBN, VBP, VCN, VCP and VCASC from IBIAS, keep-alive diodes in power-down, kick cancellation on VGEN | extracted |
-| wk_store | 0.5 pF storage capacitors from ENV and THR to the follower inputs (ENVZ, THRZ), clamps to a mid level of 0.55 VDDA from a 300 uA divider, held on 2 pF | extracted |
+| wk_store | 0.5 pF storage capacitors from ENV and THR to the follower inputs (ENVZ, THRZ), clamps to a mid level of 0.55 VDDA held on 2 pF | extracted |
 | wk_ota | folded-cascode follower, its output held at VSS in power-down | extracted |
 | wk_hold | hold switch and cap_cmim hold capacitor | extracted |
 | wk_latch | StrongARM latch with an SR latch | schematic |
@@ -63,7 +63,7 @@ PON and STROBE fall at c13, and VGEN one cycle later. VALID follows EN by 130 to
 
 ## Results
 
-The rows below are those of signoff/wacten.toml and the limits file it includes. Every figure comes from the whole `bash .ci/run` in a clean clone of commit c0d109b with an empty HOME (2026-12-26), in which the drawn wk_bias, wk_ota, wk_hold and wk_store are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. The run exited 2: every row that failed stands in signoff/pending, and wk_bias, wk_hold, wk_ota and wk_store ended SIGNOFF PASS, but wacten ended SIGNOFF FAIL on its planted faults, because the ladder fault was then judged by model_margin_agreement, which the design already misses at fast. The commits after c0d109b move that fault to threshold_midscale, which it takes from 39.5, 43.2 and 34.9% to 56.4, 56.1 and 56.5% of the step at typical, slow and fast (`signoff sim -j 3 signoff/wacten.toml ladder --corner typical,slow,fast --samples 0` on a patched copy of d21c520), change only documents and pending otherwise, and leave every GDS identical (layout scripts refactored, compared with KLayout's layout diff). The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs), and mismatch rows use fixed seeds at each corner. signoff labels a row "schematic" when any block of its testbench is simulated from its schematic, "configured" when every block of it is drawn and extracted (or is logic). The model_* rows compare the real-number chain model with a transistor wake, and carry the label of the transistor netlists.
+The rows below are those of signoff/wacten.toml and the limits file it includes. Every figure comes from the whole `bash .ci/run` in a clean clone of commit 88812e5 with an empty HOME (2026-12-26), in which the drawn wk_bias, wk_ota, wk_hold and wk_store are simulated from their extracted netlists (Magic, capacitance only) and every other block from its schematic. The run exited 2. wk_bias, wk_hold, wk_ota and wk_store ended SIGNOFF PASS. In wacten every row that failed and the one fault that was not caught (mirror_cascode_on_vbn) stand in signoff/pending, and it ended SIGNOFF FAIL only because model_margin_agreement, then still in signoff/pending, was met at every corner; its pending row was removed after the run, with no other change but documents and the pending list. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs), and mismatch rows use fixed seeds at each corner. signoff labels a row "schematic" when any block of its testbench is simulated from its schematic, "configured" when every block of it is drawn and extracted (or is logic). The model_* rows compare the real-number chain model with a transistor wake, and carry the label of the transistor netlists.
 
 | Row | Limit | Judged at | Typical | Slow | Fast | Netlists |
 |---|---|---|---|---|---|---|
@@ -79,10 +79,10 @@ The rows below are those of signoff/wacten.toml and the limits file it includes.
 | start_up_100 | asserted | every corner | 1 | 1 | 1 | schematic |
 | start_up_30 | low | every corner | 0 | 0 | 0 | schematic |
 | follower_error | 5 mV or less | slow |  | 0.53 |  | configured |
-| phase_margin | 55 degrees or more | every corner | 66.6 | 69.2 | 61.7 | configured |
+| phase_margin | 55 degrees or more | every corner | 66.1 | 69.2 | 61.4 | configured |
 | active_current | 1200 uA or less | typical | 701 |  |  | schematic |
 | power_down_current | 1 uA or less | fast |  |  | 0.548 | schematic |
-| model_wake_up | 15% or less | every corner | 0.0899 | 0.206 | 0.0625 | schematic |
+| model_wake_up | 15% or less | every corner | 0.0911 | 0.205 | 0.0667 | schematic |
 | detect_60_trimmed_stretch | asserted (stretch) | 5 samples at typical | 1 in 5 samples |  |  | schematic |
 | sequencer_bench | no failure | typical | 0 |  |  | configured |
 | sequencer_reset | no unknown output | typical | 0 |  |  | configured |
@@ -94,29 +94,43 @@ Held ENV minus THR, 4 ns after TRACK falls, read from the same run's chain recor
 
 | Corner | 100 mVppd, nominal | 100 mVppd, mean and sigma over 10 samples | 30 mVppd, nominal | 30 mVppd, mean and sigma over 10 samples | 30 mVppd margin in sigma |
 |---|---|---|---|---|---|
-| typical | +81.6 mV | +80.6, 5.2 mV | -41.0 mV | -40.9, 5.0 mV | 8.1 |
-| slow | +119.9 mV | +117.7, 5.0 mV | -68.9 mV | -68.5, 6.1 mV | 11.2 |
-| fast | +56.5 mV | +56.2, 4.1 mV | -23.7 mV | -23.8, 4.4 mV | 5.5 |
+| typical | +81.4 mV | +81.3, 4.6 mV | -40.0 mV | -39.7, 6.0 mV | 6.7 |
+| slow | +116.0 mV | +118.0, 5.6 mV | -67.1 mV | -66.8, 6.6 mV | 10.1 |
+| fast | +56.8 mV | +56.8, 3.3 mV | -22.6 mV | -22.1, 4.7 mV | 4.7 |
 
-The worst samples hold +71.3, +106.4 and +49.4 mV at 100 mVppd and -34.9, -61.3 and -18.9 mV at 30 mVppd at typical, slow and fast. The specification leaves room for 8 mV sigma of offset, and the sigma of the held difference is 4.1 to 6.1 mV.
+The worst samples hold +71.2, +110.3 and +50.9 mV at 100 mVppd and -32.6, -57.9 and -16.6 mV at 30 mVppd at typical, slow and fast. The specification leaves room for 8 mV sigma of offset, and the sigma of the held difference is 3.3 to 6.6 mV.
+
+The same figures for the wake from the steady power-down state, read from the same run's sleep records by measure/sleep.py:
+
+| Corner | 100 mVppd, nominal | 100 mVppd, mean and sigma over 10 samples | 30 mVppd, nominal | 30 mVppd, mean and sigma over 10 samples | 30 mVppd margin in sigma |
+|---|---|---|---|---|---|
+| typical | +98.9 mV | +98.1, 5.8 mV | -37.0 mV | -36.9, 5.0 mV | 7.3 |
+| slow | +136.7 mV | +136.3, 7.1 mV | -50.1 mV | -48.7, 8.2 mV | 5.9 |
+| fast | +73.0 mV | +72.2, 6.1 mV | -22.6 mV | -22.9, 4.0 mV | 5.7 |
+
+The worst samples hold +89.7, +126.2 and +63.8 mV at 100 mVppd and -28.3, -37.5 and -13.9 mV at 30 mVppd. After a long power-down the nominal held differences sit 0 to 21 mV higher than in the chain's wakes, and the 30 mVppd worst sample at fast is 1.7 times the specification's 8 mV sigma from the threshold.
 
 The project's own rows hold the budgets of the architecture and the cases of the design review.
 
 | Row | Limit | Judged at | Typical | Slow | Fast | Netlists |
 |---|---|---|---|---|---|---|
-| bias_settling | 1 mV or less | every corner | 16.6 | 50.4 | 26.1 | schematic |
-| gate_common_mode | 0.1 mV or less | every corner | 0.219 | 0.166 | 0.268 | schematic |
+| sleep_detect_100 | asserted | every corner | 1 | 1 | 1 | schematic |
+| sleep_detect_30 | low | every corner | 0 | 0 | 0 | schematic |
+| sleep_detect_100_mismatch | asserted in every sample | 10 samples a corner | 1 in 10 samples | 1 in 10 samples | 1 in 10 samples | schematic |
+| sleep_detect_30_mismatch | low in every sample | 10 samples a corner | 0 in 10 samples | 0 in 10 samples | 0 in 10 samples | schematic |
+| bias_settling | 1 mV or less | every corner | 98.7 | 46.1 | 179 | schematic |
+| gate_common_mode | 0.1 mV or less | every corner | 0.249 | 0.187 | 0.312 | schematic |
 | rectifier_headroom | 2.3 V or less | slow |  | 2.00 |  | schematic |
-| rectifier_floor | 0.55 V or more | 10 samples a corner | 1.54 to 1.62 over 10 samples | 1.61 to 1.70 over 10 samples | 1.45 to 1.52 over 10 samples | schematic |
-| rectifier_ceiling | 2.5 V or less | 10 samples a corner | 1.79 to 1.86 over 10 samples | 1.95 to 2.03 over 10 samples | 1.65 to 1.70 over 10 samples | schematic |
-| env_idle_level | 1.45 V or more | 10 samples a corner | 1.66 to 1.80 over 10 samples | 1.51 to 1.63 over 10 samples | 1.83 to 1.97 over 10 samples | schematic |
+| rectifier_floor | 0.55 V or more | 10 samples a corner | 1.53 to 1.62 over 10 samples | 1.61 to 1.70 over 10 samples | 1.44 to 1.52 over 10 samples | schematic |
+| rectifier_ceiling | 2.5 V or less | 10 samples a corner | 1.79 to 1.85 over 10 samples | 1.94 to 2.02 over 10 samples | 1.64 to 1.70 over 10 samples | schematic |
+| env_idle_level | 1.45 V or more | 10 samples a corner | 1.66 to 1.80 over 10 samples | 1.50 to 1.63 over 10 samples | 1.83 to 1.98 over 10 samples | schematic |
 | env_max_level | 2.2 V or less | 10 samples a corner | 1.84 to 1.98 over 10 samples | 1.74 to 1.87 over 10 samples | 1.96 to 2.11 over 10 samples | schematic |
-| offset_sigma | 6.7% or less | 10 samples a corner | sigma 4.68 over 10 samples | sigma 4.30 over 10 samples | sigma 4.66 over 10 samples | schematic |
-| threshold_midscale | 32 to 48% | every corner | 39.5 | 43.2 | 34.9 | schematic |
-| threshold_span_low | 20% or less | every corner | 8.84 | 10.1 | 7.10 | schematic |
-| threshold_span_high | 60% or more | every corner | 66.8 | 69.2 | 61.4 | schematic |
+| offset_sigma | 6.7% or less | 10 samples a corner | sigma 4.56 over 10 samples | sigma 3.96 over 10 samples | sigma 4.32 over 10 samples | schematic |
+| threshold_midscale | 32 to 48% | every corner | 37.8 | 42.2 | 32.7 | schematic |
+| threshold_span_low | 20% or less | every corner | 7.23 | 8.84 | 5.34 | schematic |
+| threshold_span_high | 60% or more | every corner | 66.0 | 68.9 | 60.1 | schematic |
 | threshold_monotonic | yes | every corner | 1 | 1 | 1 | schematic |
-| overload_vg | 1 mV or less | every corner | 0.147 | 0.197 | 0.28 | schematic |
+| overload_vg | 1 mV or less | every corner | 0.243 | 0.122 | 0.387 | schematic |
 | overload_detect_1000 | asserted | every corner | 1 | 1 | 1 | schematic |
 | overload_detect_30 | low | every corner | 0 | 0 | 0 | schematic |
 | up_shifter_delay | 3 ns or less | every corner | 1.74 | 2.42 | 1.50 | schematic |
@@ -126,10 +140,10 @@ The project's own rows hold the budgets of the architecture and the cases of the
 | latch_sign | both signs right | every corner | 1 | 1 | 1 | schematic |
 | down_shifter_delay | 3 ns or less | every corner | 0.637 | 1.12 | 0.473 | schematic |
 | sequencer_logic | no failure | typical | 0 |  |  | configured |
-| model_margin_agreement | 10% of the step or less | every corner | 9.28 | 6.47 | 11.1 | schematic |
+| model_margin_agreement | 10% of the step or less | every corner | 9.31 | 8.03 | 9.78 | schematic |
 | model_detect_100 | asserted | every corner | 1 | 1 | 1 | schematic |
 
-The bias and gate common-mode rows judge each line's change from the end of the zero phase to the hold, and the threshold rows judge THR's change at each code against its own wake's ENV step. env_idle_level and env_max_level judge the follower inputs, and rectifier_floor and rectifier_ceiling judge ENV against the rectifier's own devices. The largest input the IP takes is 1 Vppd. overload_detect_1000 judges the wake at that input, and overload_vg and overload_detect_30 the 30 mVppd wake that follows it after a 300 ns sleep. wk_store is also judged alone by signoff/wk_store.toml (clamp_match and the rule counts).
+The sleep rows judge one wake of each of two copies of the IP from the DC operating point with every control low, the latch of the 100 mVppd copy starting low and that of the 30 mVppd copy high. The bias and gate common-mode rows judge each line's change from the end of the zero phase to the hold, and the threshold rows judge THR's change at each code against its own wake's ENV step. env_idle_level and env_max_level judge the follower inputs, and rectifier_floor and rectifier_ceiling judge ENV against the rectifier's own devices. The largest input the IP takes is 1 Vppd. overload_detect_1000 judges the wake at that input, and overload_vg and overload_detect_30 the 30 mVppd wake that follows it after a 300 ns sleep. wk_store is also judged alone by signoff/wk_store.toml (clamp_match and the rule counts).
 
 Every figure that is not met, and every part not built yet, stands in signoff/pending with its reason. `make check` prints that list at the end.
 
@@ -165,11 +179,11 @@ VDDD and VDDA may rise in either order. RST_N must be held low until both suppli
 
 Every deck runs with `method=gear reltol=1e-4 rshunt=1e12`. The shunt (1 pA/V on every node) gives the nodes behind open switches in power-down a DC path, which adds a few nA at most to the power-down current. XSPICE lowers the transient tolerance of the whole circuit to 1 when any code model is present, so `set xtrtol=7` restores SPICE's default.
 
-Every deck that holds the whole top includes benches/fixture.inc, which sets `.options klu`, because KLU factors and solves the whole top in about half the time of the default solver. These decks start from both supplies at zero (benches/ramp.inc, `tran ... uic`), release RST_N once they are valid and let the sequencer's park settle the bias, VG and the mid level, so no deck depends on a Newton start for its operating point.
+Every deck that holds the whole top includes benches/fixture.inc, which sets `.options klu`, because KLU factors and solves the whole top in about half the time of the default solver. These decks start from both supplies at zero (benches/ramp.inc, `tran ... uic`), release RST_N once they are valid and let the sequencer's park settle the bias, VG and the mid level, so no deck depends on a Newton start for its operating point. The sleep bench (benches/sleep.sp) is the one exception: it starts two copies of the IP from the DC operating point with every control low, the state that a long power-down ends in, and gates the sequencer's controls until its park is over. Newton's method finds that point by gmin stepping with the Sparse solver, where KLU stopped on a singular matrix in some mismatch samples, and measure/sleep.py fails a run whose log shows that ngspice fell back to its transient op.
 
 The clock reaches only the cosimulated sequencer's bridge, so it is fed through 50 ohm with 1 ns edges and no kit buffer. The chain clocks the sequencer only through the park and around each wake, and gives the transient a 100 ns maximum step, because the sleeps carry no edges. A clock made in the logic domain would be cheaper, but the Icarus shim cannot step back when the analog solver rejects a step after a clock event, and the time reversal it then reports voids the run.
 
-Run times in the whole CI run on c0d109b, from the start of each run to its last file, with 8 cores shared by every run: chain 3.7 minutes (median of 33, 125 CPU minutes in all), ladder 13.0 (3 runs), model about 8 (3 runs, and 3 more for its planted fault), rect 2.0 (33 runs, 68 in all), overload 2.2, power_up 1.8, bias 1.4, offset 1.2 (30 runs), supply 1.2, latch 0.8, ota_dc 0.2, ota_loop and lsup 0.1. The whole run took 62 minutes and 359 CPU minutes (21468 s user, 94 s system), with a run of the crossings beside it at low priority for its last 25 minutes, against the 150 CPU minutes that a 2-core machine allows (signoff/pending).
+Run times in the whole CI run on 88812e5, from the start of each run to its last file, with 8 cores shared by every run: chain 3.1 minutes (median of 33, 102 CPU minutes in all), sleep 2.6 (33 runs, 86 in all), ladder 11.5 (3 runs), model 7.2 (3 runs), rect 1.7 (33 runs, 58 in all), overload 1.8, power_up 1.6, bias 1.1, offset 1.1 (30 runs), supply 1.1, latch 0.7, ota_dc 0.2, ota_loop and lsup 0.1. The planted faults then ran one simulation at a time for 34 minutes. The whole run took 83 minutes and 411 CPU minutes (24594 s user, 90 s system), against the 150 CPU minutes that a 2-core machine allows (signoff/pending).
 
 ## Drawn blocks
 
@@ -202,7 +216,7 @@ The figures are read from the final layout (6_final.odb). The route violations a
 | slow | 1.08 V, 125 °C | 2.258 | 0.327 | 0 | 114 | 2007 |
 | fast | 1.32 V, -40 °C | 2.573 | 0.106 | 0 | 114 | 2007 |
 
-These figures come from the seq_flow bench of the whole CI run on c0d109b.
+These figures come from the seq_flow bench of the whole CI run on 88812e5.
 
 ## Trim search
 
@@ -215,4 +229,4 @@ The trim bench (benches/trim.py, a command bench) searches TRIM for each mismatc
 | margin_60_mv, margin_30_mv | held ENV minus THR of the two wakes at that code, 4 ns after TRACK falls |
 | steps | codes tried |
 
-The stretch row names no corners, so CI judges it on the 5 samples at typical only. In the whole CI run on c0d109b (drawn core, the other blocks schematic) every sample missed the 60 mVppd wake at midscale (held -5.0 to -10.2 mV) and kept the 30 mVppd wake low there (-45.3 to -49.5 mV), and the second step found code 0100 in all five, with +8.6 to +16.9 mV held at 60 mVppd and -23.6 to -29.3 mV at 30 mVppd. The bench fails, and prints no figure, when ngspice reports an error or a failed measure, when the transient stops short of a step's wakes, or when the record disagrees with the deck's decisions, the TRIM pin levels or the bisection. The codes are not tried in runs of their own, because the cosimulated sequencer cannot be restarted after `reset` in one ngspice process (note wacten-trim-search-restart). Each TRIM source is one PWL with a 1 ns edge after every pause, laid out before the run, and a pause only rewrites the levels still to come, because a source whose corners were replaced at a pause stopped one sample with a timestep too small (note wacten-trim-pin-edges).
+The stretch row names no corners, so CI judges it on the 5 samples at typical only. In the whole CI run on 88812e5 (drawn core, the other blocks schematic) every sample missed the 60 mVppd wake at midscale (held -3.0 to -5.7 mV) and kept the 30 mVppd wake low there (-42.2 to -46.0 mV), and the second step found code 0100 in all five, with +15.0 to +16.9 mV held at 60 mVppd and -22.3 to -24.5 mV at 30 mVppd. The bench fails, and prints no figure, when ngspice reports an error or a failed measure, when the transient stops short of a step's wakes, or when the record disagrees with the deck's decisions, the TRIM pin levels or the bisection. The codes are not tried in runs of their own, because the cosimulated sequencer cannot be restarted after `reset` in one ngspice process (note wacten-trim-search-restart). Each TRIM source is one PWL with a 1 ns edge after every pause, laid out before the run, and a pause only rewrites the levels still to come, because a source whose corners were replaced at a pause stopped one sample with a timestep too small (note wacten-trim-pin-edges).

@@ -79,11 +79,11 @@ A wake starts on the first rising clock edge that sees EN high (c0), 0 to 10 ns 
 
 DET and VALID hold until EN falls, and a new rising edge of EN starts a new decision. EN falling in mid-sequence powers the analog part down on the next clock edge and leaves VALID low.
 
-Between wakes the IP may stay powered down for any length of time. In power-down each follower output is held at VSS, so every wake starts its followers from the same level, and the mid level's divider brings the storage clamps' level up from zero within the zero phase. The sleep rows judge a wake that starts from the steady power-down state (the DC operating point with every control low), which a power-down of any length ends in, and the chain rows judge wakes after the park and after sleeps of 300 ns and 20 us.
+Between wakes the IP may stay powered down for any length of time. In power-down each follower output is held at VSS, so every wake starts its followers from the same level. The sleep rows judge a wake that starts from the steady power-down state (the DC operating point with every control low), which a long power-down ends in, and the chain rows judge wakes after the park and after sleeps of 300 ns and 20 us. After a long power-down the clamps' mid level also starts from zero and is still low when the clamps open: at slow it reaches 1.09 V against 1.65 V settled, and the follower inputs sit at 1.21 and 1.34 V at the hold, under the followers' 1.45 V input floor (sleep bench, nominal design run). Both followers take the same level, and the decision is right in that wake at every corner and in every sample.
 
 ## Electrical characteristics
 
-The rows are those of the sign-off configuration (signoff/wacten.toml), and the figure cells come from the whole CI run (`bash .ci/run` in a clean clone of commit c0d109b, 2026-12-26) that the README's results describe, with the drawn wk_bias, wk_ota, wk_hold and wk_store extracted. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The source column gives the label that signoff puts on the row: "schematic" when any block of the testbench is simulated from its schematic, "configured" when every block of it is drawn and extracted (or is logic). The model_* rows compare the real-number chain model with a transistor wake, and carry the label of the transistor netlists.
+The rows are those of the sign-off configuration (signoff/wacten.toml), and the figure cells come from the whole CI run (`bash .ci/run` in a clean clone of commit 88812e5, 2026-12-26) that the README's results describe, with the drawn wk_bias, wk_ota, wk_hold and wk_store extracted. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 85 C, passives bcs). Mismatch rows use 10 samples with fixed seeds at each corner. The source column gives the label that signoff puts on the row: "schematic" when any block of the testbench is simulated from its schematic, "configured" when every block of it is drawn and extracted (or is logic). The model_* rows compare the real-number chain model with a transistor wake, and carry the label of the transistor netlists.
 
 | Parameter | Row | Condition | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|---|
@@ -93,14 +93,18 @@ The rows are those of the sign-off configuration (signoff/wacten.toml), and the 
 | Detection, 30 mVppd | detect_30_mismatch | 10 samples | all low | 0 in 10 samples | 0 in 10 samples | 0 in 10 samples | schematic |
 | First wake after power-up, 100 mVppd | start_up_100 | supplies from zero | asserted | 1 | 1 | 1 | schematic |
 | The wake after it, 30 mVppd | start_up_30 | supplies from zero | low | 0 | 0 | 0 | schematic |
+| Detection after a long power-down, 100 mVppd | sleep_detect_100 | from the steady power-down state | asserted | 1 | 1 | 1 | schematic |
+| Detection after a long power-down, 30 mVppd | sleep_detect_30 | from the steady power-down state | low | 0 | 0 | 0 | schematic |
+| Detection after a long power-down, 100 mVppd | sleep_detect_100_mismatch | 10 samples | all asserted | 1 in 10 samples | 1 in 10 samples | 1 in 10 samples | schematic |
+| Detection after a long power-down, 30 mVppd | sleep_detect_30_mismatch | 10 samples | all low | 0 in 10 samples | 0 in 10 samples | 0 in 10 samples | schematic |
 | Wake-up, EN to VALID | wake_up | | 250 ns max | 138 | 138 | 138 | schematic |
 | Wake-up at slow (stretch) | wake_up_slow_stretch | slow only | 100 ns max |  | 138 |  | schematic |
 | Rectifier step | rectifier_step | 100 mVppd | 120 mV min | 213 | 316 | 146 | schematic |
 | Follower error, 1.4 to 2.2 V | follower_error | slow only, offset removed | 5 mV max |  | 0.53 |  | configured |
-| Follower phase margin | phase_margin | hold load | 55 deg min | 66.6 | 69.2 | 61.7 | configured |
+| Follower phase margin | phase_margin | hold load | 55 deg min | 66.1 | 69.2 | 61.4 | configured |
 | VDDA current, active | active_current | typical only, EN to VALID | 1200 uA max | 701 |  |  | schematic |
 | VDDA current, power-down | power_down_current | fast only | 1 uA max |  |  | 0.548 | schematic |
-| Model against transistors, wake-up | model_wake_up | | 15% max | 0.0899 | 0.206 | 0.0625 | schematic |
+| Model against transistors, wake-up | model_wake_up | | 15% max | 0.0911 | 0.205 | 0.0667 | schematic |
 | Detection at 60 mVppd after trim (stretch) | detect_60_trimmed_stretch | 5 samples at typical | asserted | 1 in 5 samples |  |  | schematic |
 
 ### Characteristics of the blocks
@@ -109,27 +113,27 @@ These rows hold the budgets of the architecture and the cases of the design revi
 
 | Parameter | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| Bias lines, end of the zero phase to the hold | bias_settling | 1 mV max | 16.6 | 50.4 | 26.1 | schematic |
-| Main minus replica gate common mode, end of the zero phase to the hold | gate_common_mode | 0.1 mV max | 0.219 | 0.166 | 0.268 | schematic |
+| Bias lines, end of the zero phase to the hold | bias_settling | 1 mV max | 98.7 | 46.1 | 179 | schematic |
+| Main minus replica gate common mode, end of the zero phase to the hold | gate_common_mode | 0.1 mV max | 0.249 | 0.187 | 0.312 | schematic |
 | Highest ENV at 100 mVppd, slow only | rectifier_headroom | 2.3 V max |  | 2.00 |  | schematic |
-| ENV idle, 10 samples | rectifier_floor | 0.55 V min | 1.54 to 1.62 over 10 samples | 1.61 to 1.70 over 10 samples | 1.45 to 1.52 over 10 samples | schematic |
-| Highest ENV at 100 mVppd, 10 samples | rectifier_ceiling | 2.5 V max | 1.79 to 1.86 over 10 samples | 1.95 to 2.03 over 10 samples | 1.65 to 1.70 over 10 samples | schematic |
-| Follower input idle, 10 samples | env_idle_level | 1.45 V min | 1.66 to 1.80 over 10 samples | 1.51 to 1.63 over 10 samples | 1.83 to 1.97 over 10 samples | schematic |
+| ENV idle, 10 samples | rectifier_floor | 0.55 V min | 1.53 to 1.62 over 10 samples | 1.61 to 1.70 over 10 samples | 1.44 to 1.52 over 10 samples | schematic |
+| Highest ENV at 100 mVppd, 10 samples | rectifier_ceiling | 2.5 V max | 1.79 to 1.85 over 10 samples | 1.94 to 2.02 over 10 samples | 1.64 to 1.70 over 10 samples | schematic |
+| Follower input idle, 10 samples | env_idle_level | 1.45 V min | 1.66 to 1.80 over 10 samples | 1.50 to 1.63 over 10 samples | 1.83 to 1.98 over 10 samples | schematic |
 | Highest follower input at 100 mVppd, 10 samples | env_max_level | 2.2 V max | 1.84 to 1.98 over 10 samples | 1.74 to 1.87 over 10 samples | 1.96 to 2.11 over 10 samples | schematic |
-| Sigma of held ENV minus THR over the step, 10 samples | offset_sigma | 6.7% max | sigma 4.68 over 10 samples | sigma 4.30 over 10 samples | sigma 4.66 over 10 samples | schematic |
-| Threshold at trim 1000 | threshold_midscale | 32 to 48% of the step | 39.5 | 43.2 | 34.9 | schematic |
-| Threshold at trim 0000 | threshold_span_low | 20% max | 8.84 | 10.1 | 7.10 | schematic |
-| Threshold at trim 1111 | threshold_span_high | 60% min | 66.8 | 69.2 | 61.4 | schematic |
+| Sigma of held ENV minus THR over the step, 10 samples | offset_sigma | 6.7% max | sigma 4.56 over 10 samples | sigma 3.96 over 10 samples | sigma 4.32 over 10 samples | schematic |
+| Threshold at trim 1000 | threshold_midscale | 32 to 48% of the step | 37.8 | 42.2 | 32.7 | schematic |
+| Threshold at trim 0000 | threshold_span_low | 20% max | 7.23 | 8.84 | 5.34 | schematic |
+| Threshold at trim 1111 | threshold_span_high | 60% min | 66.0 | 68.9 | 60.1 | schematic |
 | Threshold monotonic over the 16 codes | threshold_monotonic | yes | 1 | 1 | 1 | schematic |
 | Detection at 1 Vppd | overload_detect_1000 | asserted | 1 | 1 | 1 | schematic |
-| VG, end of the zero phase to the hold, 30 mVppd wake after a 1 Vppd wake | overload_vg | 1 mV max | 0.147 | 0.197 | 0.28 | schematic |
+| VG, end of the zero phase to the hold, 30 mVppd wake after a 1 Vppd wake | overload_vg | 1 mV max | 0.243 | 0.122 | 0.387 | schematic |
 | 30 mVppd wake after a 1 Vppd wake | overload_detect_30 | low | 0 | 0 | 0 | schematic |
 | wk_lsup delay | up_shifter_delay | 3 ns max | 1.74 | 2.42 | 1.50 | schematic |
 | wk_lsup at slow with VDDA 3.6 V | up_shifter_high_supply, up_shifter_high_supply_delay | switches, 3 ns max |  | 1; 2.40 |  | schematic |
 | Latch decision at 1 mV, worse sign | latch_decision | 3 ns max | 1.86 | 1.83 | 1.94 | schematic |
 | Latch sign at 1 mV, both signs | latch_sign | right | 1 | 1 | 1 | schematic |
 | wk_lsdn delay | down_shifter_delay | 3 ns max | 0.637 | 1.12 | 0.473 | schematic |
-| Model against transistors, held margin | model_margin_agreement | 10% of the step max | 9.28 | 6.47 | 11.1 | schematic |
+| Model against transistors, held margin | model_margin_agreement | 10% of the step max | 9.31 | 8.03 | 9.78 | schematic |
 | Model decision at 100 mVppd | model_detect_100 | asserted | 1 | 1 | 1 | schematic |
 
 The threshold rows give THR's change at each code as a share of ENV's change in the same wake with a 100 mVppd burst. The ladder's codes span 9% to 67% of the step in steps of 3.875%, with midscale (1000) at 40%.

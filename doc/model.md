@@ -15,7 +15,7 @@ less the followers' lag, where A is the burst in Vppd, k the storage division an
 | wk_rect_model | ENV settles onto the off level while PON is low and onto idle + gain (leak A)^2 while ZERO is high, both with the start time constant. Once ZERO falls, it settles onto idle + residue + gain A^2 with the rectifier's time constant. | rect_off_v, rect_start_ns, rect_idle_v, rect_leak, rect_gain_v_per_v2, rect_residue_v, rect_tau_ns |
 | wk_replica_model | THR settles onto its own zero-phase level while ZERO is high. Once ZERO falls, the gates' share g of the ladder's differential approaches 1 with the gate time constant, and THR settles onto the zero-phase level + residue + (offset + slope code) g^2 with the rectifier's time constant. | replica_idle_v, replica_tau_ns, ladder_offset_v, ladder_slope_v, and the rectifier's residue and time constants |
 | wk_store_model | the output is the mid level while CLAMP is high, and the mid level + k (input - input at the clamp edge) once CLAMP falls | store_mid_v, store_gain |
-| wk_follower_model | the held node moves toward its input plus the offset with a time constant, limited to the slew rate, while TRACK and PON are high, and holds while TRACK is low | follower_slew_v_per_ns, follower_tau_ns, follower_offset_v, follower_start_v |
+| wk_follower_model | the output moves toward its input plus the offset with a time constant, limited to the slew rate, while PON is high, and is pulled to VSS while PON is low; the held node follows the output while TRACK is high and holds while TRACK is low | follower_slew_v_per_ns, follower_tau_ns, follower_offset_v, follower_start_v |
 | wk_latch_model | on STROBE rising, the sign of ENV minus THR minus the offset appears after the decision time at 1 mV plus tau ln(1 mV / overdrive) | latch_offset_v, latch_decide_ns, latch_tau_ns |
 | wk_shift_model | transport delay of each level shifter, PON, TRACK, STROBE, ZERO and CLAMP up and the decision down | lsup_delay_ns, lsdn_delay_ns |
 | wacten_model | the top, with the IP's logic pins and the input amplitude in mVppd | |
@@ -43,7 +43,7 @@ The bench then runs the model and one transistor wake deck (benches/model_wake.s
 
 ## Sweeps
 
-The sweeps below are written by `make model-sweeps`, which runs the model bench at each corner and then the model alone (model/tb/sweep_tb.sv) with that corner's fitted parameters. Every wake starts after the park, with the trim at 1000 for the amplitude sweep and with no input for the trim sweep. The figures are model figures, fitted from the extracted drawn blocks and the schematics of the others. They were made before the ladder's codes were widened to 9% to 67% of the step and the park was cut to 96 cycles, so the trim sweep shows the earlier span of 15% to 62%.
+The sweeps below are written by `make model-sweeps`, which runs the model bench at each corner and then the model alone (model/tb/sweep_tb.sv) with that corner's fitted parameters. Every wake starts after the park, with the trim at 1000 for the amplitude sweep and with no input for the trim sweep. The figures are model figures, fitted from the extracted drawn blocks and the schematics of the others. They were made before the ladder's codes were widened to 9% to 67% of the step, the park was cut to 96 cycles and the follower output was pulled to VSS in power-down, so the trim sweep shows the earlier span of 15% to 62%.
 
 ### Model bench at each corner
 
